@@ -1,0 +1,3 @@
+from .library import cell, names
+
+__all__ = ["cell", "names"]

@@ -1,0 +1,88 @@
+from .qapg import Cell, DescriptionError, Size, frame
+from .tech import NMOS, PMOS
+
+QAPG_PORTS = ["A", "A_N", "PC", "PC_N", "VST", "Y", "Y_N", "VDD", "VSS"]
+
+# DEVICE SIZES (nm)
+SIZES = {
+    "boot": Size(300, 130, "passes the evaluated level to the pair's gate while PC is high; the least width that holds one contact"),
+    "pair": Size(560, 130, "charges the evaluated node to the PC peak; twice the evaluating width, as in the thesis's widp"),
+    "tree": Size(300, 130, "isolation and evaluation devices, as the thesis's widn"),
+    "pass": Size(300, 130, "transmission gate device on PC"),
+    "pass_off": Size(560, 130, "transmission gate device on PC_N"),
+    "hold_p": Size(560, 130, "holding inverter pull-up"),
+    "hold_n": Size(300, 130, "holding inverter pull-down"),
+}
+
+
+def sizes_for(kind):
+    """Sizes of each role; a P-type gate swaps the types, so the widths follow the type of each device."""
+    if kind == "N":
+        return SIZES
+    swapped = dict(SIZES)
+    for role in ("boot", "tree", "pass"):
+        swapped[role] = Size(560, 130, SIZES[role].reason + "; pmos in the P-type gate, at the pmos width")
+    for role in ("pair", "pass_off"):
+        swapped[role] = Size(300, 130, SIZES[role].reason + "; nmos in the P-type gate, at the nmos width")
+    return swapped
+
+
+BUFFER_TREE = [("MN1", "eval_n", "PC", "A_N"), ("MN2", "eval", "PC", "A")]
+
+# COLUMN ORDER: (nmos device, pmos device) a gate column, bars for diffusion breaks
+BUFN_COLUMNS = [
+    ("MNO1@Y", "MPO1@Y"), "|",
+    ("MT2@held_n", "MTB2@held_n"), ("MN1", "MP1"), "|",
+    ("MB1@boot1", None), "|",
+    ("MB2@eval_n", None), "|",
+    ("MN2@A", "MP2@PC"), ("MT1", "MTB1"), "|",
+    ("MNO2@VSS", "MPO2@VST"),
+]
+
+BUFP_COLUMNS = [
+    ("MNO1@Y", "MPO1@Y"), "|",
+    ("MTB2@held_n", "MT2@held_n"), ("MP1", "MN1"), "|",
+    (None, "MB1@boot1"), "|",
+    (None, "MB2@eval_n"), "|",
+    ("MP2@PC", "MN2@A"), ("MTB1", "MT1"), "|",
+    ("MNO2@VSS", "MPO2@VST"),
+]
+
+
+def buffer(kind):
+    return Cell(
+        name=f"flq_buf{kind.lower()}_1",
+        kind=kind,
+        ports=list(QAPG_PORTS),
+        devices=frame(kind, sizes_for(kind), BUFFER_TREE),
+        columns=BUFN_COLUMNS if kind == "N" else BUFP_COLUMNS,
+        function={"Y": "A", "Y_N": "!A"},
+        inputs=["A", "A_N"],
+        outputs=["Y", "Y_N"],
+        nearest=["sg13g2_buf_1", "sg13g2_inv_1"],
+        sizes=sizes_for(kind),
+        riser="MB1",
+    )
+
+
+def tap():
+    return Cell(name="flq_tap_1", kind="tap", ports=["PC", "PC_N", "VST", "VDD", "VSS"], devices=[], columns=[],
+                function={}, inputs=[], outputs=[], nearest=["sg13g2_fill_2"], sites=2)
+
+
+CELLS = {
+    "flq_bufn_1": lambda: buffer("N"),
+    "flq_bufp_1": lambda: buffer("P"),
+    "flq_tap_1": tap,
+}
+
+
+def cell(name):
+    try:
+        return CELLS[name]()
+    except KeyError:
+        raise DescriptionError(f"unknown cell {name}; the library holds {', '.join(CELLS)}") from None
+
+
+def names():
+    return list(CELLS)

@@ -1,0 +1,443 @@
+import dataclasses
+
+import klayout.db as db
+
+from . import route
+from . import template as tp
+from .devices import PAD_HIGH, PAD_WIDE, draw_mos_stack, sd_pitch
+from .tech import LAYERS, MIN_L, MIN_W, NMOS, PMOS, RULES
+
+SD_MARGIN = 300                  # cell edge to the first contact column: Act.b / 2 past the diffusion
+
+
+class DescriptionError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: int                        # nm
+    l: int = MIN_L
+
+    @property
+    def row(self):
+        return route.BOTTOM if self.model == NMOS else route.TOP
+
+
+@dataclasses.dataclass
+class Size:
+    w: int
+    l: int
+    reason: str
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    kind: str                     # "N", "P" or "tap"
+    ports: list
+    devices: list
+    columns: list                 # (bottom device, top device) a gate column, or "|" for a diffusion break
+    function: dict                # output: Verilog expression of the inputs, stated apart from the devices
+    inputs: list
+    outputs: list
+    nearest: list                 # sg13g2_stdcell cells it is compared with
+    sizes: dict = dataclasses.field(default_factory=dict)
+    riser: str = ""               # the device whose gate carries the poly bar up to the PC trunk
+    sites: int = 0                # width in sites, for cells without devices
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise DescriptionError(f"{self.name}: no device {name}")
+
+
+# FRAME OF A QAPG OUTPUT
+
+def frame(kind, sizes, tree):
+    """The devices of one dual-rail output: pair, isolation, tree, transmission gates and holding inverters.
+
+    tree lists (name, drain, gate, source) of the evaluation devices, whose type follows the gate type.
+    """
+    if kind not in ("N", "P"):
+        raise DescriptionError(f"unknown gate type {kind}")
+    evaluate, pair = (NMOS, PMOS) if kind == "N" else (PMOS, NMOS)
+    pass_on, pass_off = (NMOS, PMOS) if kind == "N" else (PMOS, NMOS)
+
+    def bulk(model):
+        return "VSS" if model == NMOS else "VDD"
+
+    def make(name, model, drain, gate, source, role):
+        size = sizes[role]
+        return Device(name, model, drain, gate, source, bulk(model), size.w, size.l)
+
+    devices = [
+        make("MB1", evaluate, "boot1", "PC", "eval", "boot"),
+        make("MB2", evaluate, "boot2", "PC", "eval_n", "boot"),
+        make("MP1", pair, "eval_n", "boot1", "PC", "pair"),
+        make("MP2", pair, "eval", "boot2", "PC", "pair"),
+    ]
+    devices += [make(name, evaluate, drain, gate, source, "tree") for name, drain, gate, source in tree]
+    devices += [
+        make("MT1", pass_on, "eval", "PC", "held", "pass"),
+        make("MTB1", pass_off, "eval", "PC_N", "held", "pass_off"),
+        make("MT2", pass_on, "eval_n", "PC", "held_n", "pass"),
+        make("MTB2", pass_off, "eval_n", "PC_N", "held_n", "pass_off"),
+        make("MPO1", PMOS, "Y", "held_n", "VST", "hold_p"),
+        make("MNO1", NMOS, "Y", "held_n", "VSS", "hold_n"),
+        make("MPO2", PMOS, "Y_N", "held", "VST", "hold_p"),
+        make("MNO2", NMOS, "Y_N", "held", "VSS", "hold_n"),
+    ]
+    return devices
+
+
+def check(cell):
+    """Reject a description that the kit or the generator cannot build, with a message that names the fault."""
+    names = [device.name for device in cell.devices]
+    if len(set(names)) != len(names):
+        raise DescriptionError(f"{cell.name}: device names repeat")
+    for device in cell.devices:
+        if device.model not in (NMOS, PMOS):
+            raise DescriptionError(f"{cell.name}: {device.name} has the unknown model {device.model}")
+        if device.w < MIN_W:
+            raise DescriptionError(f"{cell.name}: {device.name} is {device.w} nm wide, under the kit's least width of {MIN_W} nm")
+        if device.l < MIN_L:
+            raise DescriptionError(f"{cell.name}: {device.name} is {device.l} nm long, under the kit's least length of {MIN_L} nm")
+    placed = [name.split("@")[0] for column in cell.columns if not isinstance(column, str) for name in column if name]
+    if sorted(placed) != sorted(names):
+        missing, extra = set(names) - set(placed), [name for name in placed if name not in names or placed.count(name) > 1]
+        raise DescriptionError(f"{cell.name}: the columns place {sorted(set(extra))} wrongly and leave out {sorted(missing)}")
+    nets = {net for device in cell.devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    for port in cell.ports:
+        if port not in nets and cell.devices:
+            raise DescriptionError(f"{cell.name}: port {port} reaches no device")
+
+
+# PLACEMENT
+
+@dataclasses.dataclass
+class Placed:
+    device: Device
+    gate_x: int
+    left: str
+    right: str
+
+
+def place(cell):
+    """Gate and contact positions of every device, from the column order of the description."""
+    pitch = sd_pitch(MIN_L)
+    gate_x, x, breaks = [], SD_MARGIN + pitch // 2, []
+    for index, column in enumerate(cell.columns):
+        if isinstance(column, str):
+            x += pitch * len(column)
+            breaks.append(len(gate_x))
+            continue
+        if any(device and cell.device(device.split("@")[0]).l != MIN_L for device in column):
+            raise DescriptionError(f"{cell.name}: the generator draws {MIN_L} nm gates only")
+        gate_x.append(x)
+        x += pitch
+    columns = [column for column in cell.columns if not isinstance(column, str)]
+    placed = {route.BOTTOM: [], route.TOP: []}
+    for side, row in ((0, route.BOTTOM), (1, route.TOP)):
+        chain, first = [], ""
+        for index, column in enumerate(columns + [(None, None)]):
+            name = column[side]
+            joined = chain and name and index not in breaks
+            if chain and not joined:
+                placed[row] += orient(cell, chain, first)
+                chain, first = [], ""
+            if name and "@" in name:
+                name, first = name.split("@")
+            if name:
+                device = cell.device(name)
+                if device.row != row:
+                    raise DescriptionError(f"{cell.name}: {name} stands in the wrong row")
+                chain.append((device, gate_x[index]))
+    width = tp.SITE * tp.width_in_sites(x - pitch // 2 + SD_MARGIN)
+    return placed, width
+
+
+def orient(cell, chain, first=""):
+    """Turn each device of a shared diffusion so that neighbours meet on a common net."""
+    for first_left in [first] if first else (chain[0][0].source, chain[0][0].drain):
+        result, left = [], first_left
+        for device, x in chain:
+            ends = [device.drain, device.source]
+            if left not in ends:
+                break
+            ends.remove(left)
+            result.append(Placed(device, x, left, ends[0]))
+            left = ends[0]
+        else:
+            return result
+    raise DescriptionError(f"{cell.name}: {', '.join(device.name for device, _ in chain)} share no diffusion net in this order; "
+                           "put a break ('|') between them")
+
+
+def row_width(cell, row):
+    widths = {device.w for device in cell.devices if device.row == row}
+    if len(widths) > 1:
+        raise DescriptionError(f"{cell.name}: the generator draws one width a row, not {sorted(widths)}")
+    return widths.pop() if widths else 0
+
+
+def row_bottom(cell, row):
+    return tp.NMOS_BOTTOM if row == route.BOTTOM else tp.PMOS_TOP - row_width(cell, row)
+
+
+# CHANNEL
+
+def channel_of(cell, placed, width):
+    pitch = sd_pitch(MIN_L)
+    terminals, sd_seen = [], set()
+    pad_y = {row: row_bottom(cell, row) + row_width(cell, row) // 2 for row in (route.BOTTOM, route.TOP)}
+    bar_row = route.BOTTOM if cell.kind == "N" else route.TOP
+    other = route.TOP if bar_row == route.BOTTOM else route.BOTTOM
+    bar_x = sorted(p.gate_x for p in placed[bar_row] if p.device.gate == "PC")
+    gates = {row: {p.gate_x: p.device.gate for p in placed[row]} for row in placed}
+    for row, items in placed.items():
+        for p in items:
+            for x, net in ((p.gate_x - pitch // 2, p.left), (p.gate_x + pitch // 2, p.right)):
+                if (row, x) not in sd_seen:
+                    sd_seen.add((row, x))
+                    terminals.append(route.Terminal("sd", row, x, net))
+            if row == bar_row and p.device.gate == "PC":
+                continue
+            if row == route.TOP and gates[route.BOTTOM].get(p.gate_x) == p.device.gate:
+                continue  # one poly line with the piece below
+            terminals.append(route.Terminal("gate", row, p.gate_x, p.device.gate))
+    bar = {}
+    if bar_x:
+        inside = [x for row_x, net in gates[bar_row].items() for x in [row_x] if bar_x[0] <= x <= bar_x[-1] and net != "PC"]
+        if inside:
+            raise DescriptionError(f"{cell.name}: a gate of another net lies among the PC gates of the poly bar")
+        if not cell.riser:
+            raise DescriptionError(f"{cell.name}: name the riser device that takes the poly bar up to the PC trunk")
+        riser = cell.device(cell.riser)
+        riser_x = next(p.gate_x for p in placed[bar_row] if p.device is riser)
+        if riser_x in gates[other]:
+            raise DescriptionError(f"{cell.name}: the riser {cell.riser} has a device in the other row")
+        terminals.append(route.Terminal("gate", bar_row, riser_x, "PC"))
+        bar[bar_row] = ("PC", bar_x, *bar_span(cell, bar_row))
+    gate_limit = {}
+    if bar_row == route.BOTTOM:
+        least = next(t for t in tp.CHANNEL_TRACKS if tp.track_y(t) - route.POLY_PAD // 2 >= bar_span(cell, bar_row)[1] + RULES["Gat.b"])
+        gate_limit[bar_row] = (least, max(tp.CHANNEL_TRACKS))
+    else:
+        greatest = max(t for t in tp.CHANNEL_TRACKS if tp.track_y(t) + route.POLY_PAD // 2 <= bar_span(cell, bar_row)[0] - RULES["Gat.b"])
+        gate_limit[bar_row] = (min(tp.CHANNEL_TRACKS), greatest)
+    pinned = {"PC": tp.STRAP_TRACKS["PC"]}
+    if cell.kind == "N":
+        pinned["PC_N"] = tp.STRAP_TRACKS["PC_N"]
+    return route.Channel(width, terminals, pad_y, bar, pinned, gate_limit)
+
+
+def bar_span(cell, row):
+    """Bottom and top of the poly bar that joins the PC gates, just outside the diffusion."""
+    if row == route.BOTTOM:
+        top = row_bottom(cell, row) + row_width(cell, row)
+        return top + RULES["Gat.d"], top + RULES["Gat.c"] + 40
+    bottom = row_bottom(cell, row)
+    return bottom - RULES["Gat.c"] - 40, bottom - RULES["Gat.d"]
+
+
+# DRAWING
+
+def shape(cell, name, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(db.LayerInfo(*LAYERS[name]))).insert(db.Box(int(left), int(bottom), int(right), int(top)))
+
+
+def square(cell, name, x, y, size):
+    shape(cell, name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def build(layout, spec):
+    """Draw the cell of a description into layout. Returns the top cell and the routing plan."""
+    check(spec)
+    cell = layout.create_cell(spec.name)
+    if not spec.devices:
+        width = tp.SITE * spec.sites
+        tp.draw_frame(cell, width)
+        label_ports(cell, spec, width, {}, None, None)
+        return cell, None
+    placed, width = place(spec)
+    tp.draw_frame(cell, width)
+    pitch = sd_pitch(MIN_L)
+
+    # DEVICES
+    for row, items in placed.items():
+        for run in runs(items, pitch):
+            draw_mos_stack(cell, run[0].gate_x - pitch // 2, row_bottom(spec, row), row_width(spec, row), MIN_L, len(run))
+
+    channel = channel_of(spec, placed, width)
+    plan = route.place_spots(channel, route.plan(channel))
+    draw_poly(cell, spec, placed, channel, plan)
+    draw_wires(cell, channel, plan)
+    label_ports(cell, spec, width, channel.pad_y, channel, plan)
+    return cell, plan
+
+
+def runs(items, pitch):
+    """Devices of one row split into shared diffusions."""
+    groups = []
+    for p in sorted(items, key=lambda p: p.gate_x):
+        if groups and p.gate_x - groups[-1][-1].gate_x == pitch and groups[-1][-1].right == p.left:
+            groups[-1].append(p)
+        else:
+            groups.append([p])
+    return groups
+
+
+def draw_poly(cell, spec, placed, channel, plan):
+    half = MIN_L // 2
+    pieces = {}
+    for row, items in placed.items():
+        bottom, width = row_bottom(spec, row), row_width(spec, row)
+        for p in items:
+            end = bottom + width + RULES["Gat.c"] if row == route.BOTTOM else bottom - RULES["Gat.c"]
+            pieces.setdefault(p.gate_x, {})[row] = (p.device.gate, end, p.device.name)
+    for row, (net, xs, low, high) in channel.bar.items():
+        shape(cell, "GatPoly", xs[0] - half, low, xs[-1] + half, high)
+    bar_row = next(iter(channel.bar), None)
+    risers = {t.x for t in channel.terminals if t.kind == "gate" and t.net == "PC" and t.row == bar_row}
+    for x, rows in pieces.items():
+        lower, upper = rows.get(route.BOTTOM), rows.get(route.TOP)
+        one_line = lower and upper and lower[0] == upper[0]
+        for row, (net, end, device) in rows.items():
+            if row == bar_row and net == "PC" and x not in risers:
+                low, high = channel.bar[row][2:]
+                target = high if row == route.BOTTOM else low
+                shape(cell, "GatPoly", x - half, min(end, target), x + half, max(end, target))
+                continue
+            if one_line and row == route.TOP:
+                continue
+            y = tp.track_y(plan.tracks[net])
+            if one_line:
+                shape(cell, "GatPoly", x - half, lower[1], x + half, upper[1])
+            elif row == route.BOTTOM:
+                shape(cell, "GatPoly", x - half, min(end, y), x + half, y)
+            else:
+                shape(cell, "GatPoly", x - half, y, x + half, max(end, y))
+            square(cell, "GatPoly", x, y, route.POLY_PAD)
+            square(cell, "Cont", x, y, RULES["Cnt.a"])
+
+
+def draw_wires(cell, channel, plan):
+    half_trunk = tp.TRUNK_WIDTH // 2
+    via1, via2 = RULES["V1.a"], RULES["Vn.a"]
+
+    # TRUNKS
+    for net, track in plan.tracks.items():
+        x0, x1 = plan.extents[net]
+        y = tp.track_y(track)
+        shape(cell, "Metal1", x0, y - half_trunk, x1, y + half_trunk)
+
+    # TERMINALS
+    for terminal in channel.terminals:
+        if terminal.kind != "sd":
+            continue
+        x, net, pad = terminal.x, terminal.net, channel.pad_y[terminal.row]
+        if net == route.RAIL_NETS[terminal.row]:
+            if terminal.row == route.BOTTOM:
+                shape(cell, "Metal1", x - PAD_WIDE // 2, 0, x + PAD_WIDE // 2, pad)
+            else:
+                shape(cell, "Metal1", x - PAD_WIDE // 2, pad, x + PAD_WIDE // 2, tp.HEIGHT)
+            continue
+        if net in plan.columns:
+            low, high = sorted(channel.pad_y.values())
+            square(cell, "Via1", x, pad, via1)
+            shape(cell, "Metal2", x - route.M2_BODY // 2, low, x + route.M2_BODY // 2, high)
+            shape(cell, "Metal2", x - route.M2_PAD_WIDE // 2, pad - route.M2_PAD_HIGH // 2, x + route.M2_PAD_WIDE // 2, pad + route.M2_PAD_HIGH // 2)
+            draw_pin_reach(cell, terminal, pad)
+            continue
+        if net in plan.tracks or net in tp.STRAP_TRACKS:
+            strap = net in tp.STRAP_TRACKS
+            target = tp.strap_y(net) if strap else tp.track_y(plan.tracks[net])
+            square(cell, "Via1", x, pad, via1)
+            low, high = sorted((pad, target))
+            shape(cell, "Metal2", x - route.M2_BODY // 2, low, x + route.M2_BODY // 2, high)
+            for y in (pad, target):
+                shape(cell, "Metal2", x - route.M2_PAD_WIDE // 2, y - route.M2_PAD_HIGH // 2, x + route.M2_PAD_WIDE // 2, y + route.M2_PAD_HIGH // 2)
+            if strap:
+                square(cell, "Via2", x, target, via2)
+                if x in plan.spots.get(net, []):
+                    square(cell, "Via1", x, target, via1)
+            else:
+                square(cell, "Via1", x, target, via1)
+            continue
+        draw_pin_reach(cell, terminal, pad)
+
+    # STRAP STACKS AWAY FROM TERMINALS
+    sd_x = {(t.net, t.x) for t in channel.terminals if t.kind == "sd"}
+    for net, xs in plan.spots.items():
+        for x in xs:
+            if (net, x) in sd_x:
+                continue
+            trunk, strap = tp.track_y(plan.tracks[net]), tp.strap_y(net)
+            shape(cell, "Metal2", *plan.spot_rects[net])
+            square(cell, "Via1", x, trunk, via1)
+            square(cell, "Via2", x, strap, via2)
+
+
+def reach_box(terminal, pad):
+    """The Metal1 pad of a terminal, stretched towards the channel as far as the lowest or highest trunk allows."""
+    x, half = terminal.x, PAD_WIDE // 2
+    if terminal.row == route.BOTTOM:
+        reach = tp.track_y(min(tp.CHANNEL_TRACKS)) - tp.TRUNK_WIDTH // 2 - RULES["M1.b"]
+        return db.Box(x - half, pad - PAD_HIGH // 2, x + half, max(pad + PAD_HIGH // 2, reach))
+    reach = tp.track_y(max(tp.CHANNEL_TRACKS)) + tp.TRUNK_WIDTH // 2 + RULES["M1.b"]
+    return db.Box(x - half, min(pad - PAD_HIGH // 2, reach), x + half, pad + PAD_HIGH // 2)
+
+
+def draw_pin_reach(cell, terminal, pad):
+    box = reach_box(terminal, pad)
+    shape(cell, "Metal1", box.left, box.bottom, box.right, box.top)
+
+
+def pin_shapes(spec, channel, plan, width):
+    """Metal1 rectangles that carry each signal pin, in nm."""
+    result = {}
+    if channel is None:
+        return result
+    half = PAD_WIDE // 2
+    for terminal in channel.terminals:
+        if terminal.kind != "sd" or terminal.net not in spec.inputs + spec.outputs:
+            continue
+        if terminal.net not in plan.tracks:
+            result.setdefault(terminal.net, []).append(reach_box(terminal, channel.pad_y[terminal.row]))
+        else:
+            raise DescriptionError(f"{spec.name}: the signal pin {terminal.net} has a trunk; give it one terminal or a column")
+    return {net: unique(boxes) for net, boxes in result.items()}
+
+
+def unique(boxes):
+    seen = []
+    for box in boxes:
+        if box not in seen:
+            seen.append(box)
+    return seen
+
+
+def label_ports(cell, spec, width, pad_y, channel, plan):
+    layout = cell.layout()
+
+    def text(layer, name, x, y):
+        cell.shapes(layout.layer(db.LayerInfo(*LAYERS[layer]))).insert(db.Text(name, db.Trans(db.Point(int(x), int(y)))))
+
+    for net, rect in tp.rail_rects(width).items():
+        cell.shapes(layout.layer(db.LayerInfo(*LAYERS["Metal1.pin"]))).insert(rect)
+        text("Metal1.text", net, rect.center().x, rect.center().y)
+    for net, rect in tp.strap_rects(width).items():
+        cell.shapes(layout.layer(db.LayerInfo(*LAYERS["Metal3.pin"]))).insert(rect)
+        text("Metal3.text", net, rect.center().x, rect.center().y)
+    for net, boxes in pin_shapes(spec, channel, plan, width).items():
+        for rect in boxes:
+            cell.shapes(layout.layer(db.LayerInfo(*LAYERS["Metal1.pin"]))).insert(rect)
+            text("Metal1.text", net, rect.center().x, rect.center().y)

@@ -1,0 +1,102 @@
+import pytest
+
+from flqgen import library, qapg
+from flqgen.tech import NMOS, PMOS
+
+
+def roles(name):
+    return {device.name: device for device in library.cell(name).devices}
+
+
+def test_n_type_transmission_gates():
+    devices = roles("flq_bufn_1")
+    for name in ("MT1", "MT2"):
+        assert (devices[name].model, devices[name].gate) == (NMOS, "PC")
+    for name in ("MTB1", "MTB2"):
+        assert (devices[name].model, devices[name].gate) == (PMOS, "PC_N")
+
+
+def test_p_type_swaps_transmission_gates():
+    devices = roles("flq_bufp_1")
+    for name in ("MT1", "MT2"):
+        assert (devices[name].model, devices[name].gate) == (PMOS, "PC")
+    for name in ("MTB1", "MTB2"):
+        assert (devices[name].model, devices[name].gate) == (NMOS, "PC_N")
+
+
+def test_p_type_swaps_pair_and_isolation_but_keeps_holding_inverters():
+    n, p = roles("flq_bufn_1"), roles("flq_bufp_1")
+    for name in ("MB1", "MB2", "MP1", "MP2", "MN1", "MN2"):
+        assert n[name].model != p[name].model, name
+    for name in ("MPO1", "MPO2"):
+        assert n[name].model == p[name].model == PMOS and n[name].source == p[name].source == "VST"
+    for name in ("MNO1", "MNO2"):
+        assert n[name].model == p[name].model == NMOS
+
+
+def test_bulks_on_the_rails():
+    for name in ("flq_bufn_1", "flq_bufp_1"):
+        for device in library.cell(name).devices:
+            assert device.bulk == ("VSS" if device.model == NMOS else "VDD"), f"{name} {device.name}"
+
+
+def test_frame_is_fourteen_devices():
+    assert len(library.cell("flq_bufn_1").devices) == 14
+
+
+def test_unknown_cell_name():
+    with pytest.raises(qapg.DescriptionError, match="unknown cell flq_nokit_9.*flq_bufn_1"):
+        library.cell("flq_nokit_9")
+
+
+def narrowed(width):
+    spec = library.cell("flq_bufn_1")
+    spec.device("MN1").w = width
+    return spec
+
+
+def test_device_narrower_than_the_kit_minimum():
+    with pytest.raises(qapg.DescriptionError, match="MN1 is 145 nm wide, under the kit's least width of 150 nm"):
+        qapg.check(narrowed(145))
+
+
+def test_device_at_the_kit_minimum_passes_the_description_check():
+    qapg.check(narrowed(150))
+
+
+def test_device_shorter_than_the_kit_minimum():
+    spec = library.cell("flq_bufn_1")
+    spec.device("MT1").l = 120
+    with pytest.raises(qapg.DescriptionError, match="MT1 is 120 nm long"):
+        qapg.check(spec)
+
+
+def test_device_left_out_of_the_columns():
+    spec = library.cell("flq_bufn_1")
+    spec.columns = [column for column in spec.columns if column != ("MT1", "MTB1")]
+    with pytest.raises(qapg.DescriptionError, match="leave out.*MT1"):
+        qapg.check(spec)
+
+
+def test_unknown_device_model():
+    spec = library.cell("flq_bufn_1")
+    spec.device("MT1").model = "sg13_nokit_nmos"
+    with pytest.raises(qapg.DescriptionError, match="unknown model sg13_nokit_nmos"):
+        qapg.check(spec)
+
+
+def test_unknown_gate_type():
+    with pytest.raises(qapg.DescriptionError, match="unknown gate type X"):
+        qapg.frame("X", library.SIZES, library.BUFFER_TREE)
+
+
+def test_order_that_shares_no_diffusion():
+    spec = library.cell("flq_bufn_1")
+    spec.columns = [("MNO1@Y", "MPO1@Y"), ("MT2@held_n", "MTB2@held_n")] + spec.columns[3:]
+    with pytest.raises(qapg.DescriptionError, match="share no diffusion net"):
+        qapg.place(spec)
+
+
+def test_function_stated_apart_from_the_devices():
+    spec = library.cell("flq_bufp_1")
+    assert spec.function == {"Y": "A", "Y_N": "!A"}

@@ -1,0 +1,84 @@
+import klayout.db as db
+import pytest
+
+from conftest import built, region
+from flqgen import template as tp
+
+
+def boundary(cell):
+    return region(cell, "prBoundary").bbox()
+
+
+def test_height_and_site_grid(each_cell):
+    name, cell, _ = each_cell
+    box = boundary(cell)
+    assert (box.left, box.bottom, box.top) == (0, 0, 3780)
+    assert box.width() > 0 and box.width() % 480 == 0, f"{name} is {box.width()} nm wide"
+
+
+def test_rails(each_cell):
+    name, cell, _ = each_cell
+    width = boundary(cell).width()
+    metal1 = region(cell, "Metal1")
+    for y in (0, 3780):
+        rail = db.Region(db.Box(0, y - 220, width, y + 220))
+        assert (rail - metal1).is_empty(), f"{name}: the rail at y = {y} is not whole"
+    assert region(cell, "Metal1").bbox().bottom == -220 and region(cell, "Metal1").bbox().top == 4000
+
+
+def test_nwell_and_ties(each_cell):
+    name, cell, _ = each_cell
+    width = boundary(cell).width()
+    assert region(cell, "NWell").bbox() == db.Box(-240, 1750, width + 240, 4170)
+    active = region(cell, "Activ")
+    for y in (0, 3780):
+        assert (db.Region(db.Box(0, y - 150, width, y + 150)) - active).is_empty(), f"{name}: no tie under the rail at y = {y}"
+
+
+def strap_tracks(cell, trans=db.Trans()):
+    """{track: (left, right)} of the Metal3 straps, with the track number from each strap's centre."""
+    found = {}
+    for polygon in region(cell, "Metal3", trans).merged().each():
+        box = polygon.bbox()
+        centre = (box.bottom + box.top) // 2
+        assert centre % tp.TRACK_PITCH == 0, f"a strap at y = {centre} nm lies off the Metal3 tracks"
+        assert box.height() == tp.STRAP_WIDTH
+        found[centre // tp.TRACK_PITCH] = (box.left, box.right)
+    return found
+
+
+def test_straps_on_tracks(each_cell):
+    name, cell, _ = each_cell
+    width = boundary(cell).width()
+    tracks = strap_tracks(cell)
+    assert sorted(tracks) == [2, 4, 6], f"{name}: straps on tracks {sorted(tracks)}"
+    assert all(span == (0, width) for span in tracks.values()), f"{name}: a strap does not run the whole width"
+
+
+def test_straps_after_flip(each_cell):
+    name, cell, _ = each_cell
+    flip = db.Trans(db.Trans.M0, db.Vector(0, tp.HEIGHT))
+    assert sorted(strap_tracks(cell, flip)) == [3, 5, 7]
+
+
+def test_labels_on_straps(each_cell):
+    name, cell, _ = each_cell
+    labels = {shape.text.string: shape.text.trans.disp.y for shape in cell.shapes(cell.layout().layer(30, 25)).each() if shape.is_text()}
+    assert labels == {"VST": 840, "PC": 1680, "PC_N": 2520}
+
+
+def test_flipped_tracks_never_meet():
+    assert {tp.flipped_track(k) for k in tp.STRAP_TRACKS.values()} == {7, 5, 3}
+    assert not {tp.flipped_track(k) for k in tp.STRAP_TRACKS.values()} & set(tp.STRAP_TRACKS.values())
+
+
+@pytest.mark.parametrize("name", ["flq_bufn_1", "flq_bufp_1"])
+def test_devices_on_their_halves(name):
+    layout, cell, _ = built(name)
+    gates = region(cell, "GatPoly") & region(cell, "Activ")
+    pmos = gates & region(cell, "pSD")
+    nmos = gates - region(cell, "pSD")
+    assert pmos.count() == 6 or pmos.count() == 8
+    assert pmos.count() + nmos.count() == 14
+    assert all(polygon.bbox().bottom >= tp.NWELL_BOTTOM for polygon in pmos.each())
+    assert all(polygon.bbox().top <= tp.NWELL_BOTTOM for polygon in nmos.each())

@@ -1,0 +1,61 @@
+# Cell template
+
+Every flqgen row cell is 3.78 um high and a whole number of 0.48 um sites wide, with its boundary on prBoundary (189/4). The edges copy those of sg13g2_stdcell, as read from the kit's GDS (sg13g2_inv_1 and its neighbours), so that our cells abut kit cells in any order and flip. All figures below are in um from the cell origin, and flqgen/template.py holds them once.
+
+## Frame
+
+| layer | shape | extent |
+|---|---|---|
+| Metal1 | VSS rail, VDD rail | 0.44 wide, centred on y = 0 and y = 3.78, whole width |
+| Activ | substrate tie under VSS, N-well tie under VDD | 0.30 high, centred on the rails, whole width |
+| Cont | tie contacts | one a site, at the site centre |
+| pSD | over the substrate tie | y = -0.18 to 0.18, 0.07 past each side |
+| pSD | over the pmos half | y = 1.76 to 3.60, 0.07 past each side |
+| NWell | pmos half | y = 1.75 to 4.17, 0.24 past each side |
+
+## Straps
+
+VST, PC and PC_N run as Metal3 straps across the whole cell, centred on the Metal3 tracks of the technology LEF (y = 0.42 k, offset 0). Each strap is 0.20 um wide, the Metal3 minimum, so that a router wire on the neighbouring track keeps the 0.21 um spacing.
+
+| net | track k | y | track after a flip |
+|---|---|---|---|
+| VST | 2 | 0.84 | 7 (y = 2.94) |
+| PC | 4 | 1.68 | 5 (y = 2.10) |
+| PC_N | 6 | 2.52 | 3 (y = 1.26) |
+
+A flipped row carries its straps on tracks 7, 5 and 3, which no unflipped strap uses, so one set of Metal3 stripes a net and flip side can be laid over them. The other Metal3 tracks stay free for routing above the cell.
+
+flq_tap_1 is two sites wide. A one-site tap would leave strap pieces of 0.096 um2 between kit cells, under the Metal3 area rule (M3.d, 0.144 um2). A one-site gap in a QAPG row is filled with a kit fill cell, and the strap is broken there.
+
+## Device rows
+
+| row | diffusion | contacts | gate length |
+|---|---|---|---|
+| nmos | bottom at y = 0.48 (pSD.j from the substrate tie's pSD) | one column at every source and drain | 0.13 |
+| pmos | top at y = 3.30 (pSD.i inside the pmos pSD) | one column at every source and drain | 0.13 |
+
+A row holds one device width. The nmos devices are 0.30 um wide, and the pmos devices are 0.56 um, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
+
+The gates of one row that sit on PC are joined by a poly bar just outside the diffusion (below the pmos row in a P-type cell, above the nmos row in an N-type cell), and one riser device, with no device above or below it, carries the bar into the channel.
+
+## Routing
+
+The in-cell router (flqgen/route.py) connects the devices through a channel between the two rows.
+
+| layer | use |
+|---|---|
+| GatPoly | gates, the PC bar, a 0.30 um pad under each gate contact |
+| Metal1 | pads over the contacts, trunks in the channel, drops of VSS and VDD to the rails, signal pins |
+| Metal2 | a vertical branch from each source or drain to its trunk, the columns of Y and Y_N, and drops to the straps |
+| Via2 | from a drop or a trunk stack to the Metal3 strap of its net |
+
+| channel track | y | also |
+|---|---|---|
+| 3 | 1.26 | |
+| 4 | 1.68 | under the PC strap |
+| 5 | 2.10 | |
+| 6 | 2.52 | under the PC_N strap |
+
+Trunks are 0.21 um wide, so that Via1 has its 0.01 um enclosure on both sides. A net takes one track. A gate contact sits on its trunk, and a source or drain reaches its trunk through a Metal2 branch. The router finds the tracks by search, with three orders kept: where a pmos and an nmos source or drain share a column, the upper net's trunk lies above the lower one's; two gate pieces of one column lie two tracks apart; a gate beside the PC bar keeps 0.18 um from it. Each source or drain of PC, PC_N or VST drops on Metal2 straight to its strap, and a trunk of PC or PC_N meets its strap through a Via1 and Via2 stack where Metal2 is free.
+
+The signal pins A and A_N are the Metal1 pad of their source or drain, stretched towards the channel. Y and Y_N are the two Metal1 pads of the holding inverter's drains, joined by a Metal2 column that the LEF pin includes.
