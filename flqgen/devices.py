@@ -57,52 +57,90 @@ def draw_tie(cell, left, right, y, height, pitch):
         x += pitch
 
 
-# PCELLS FOR THE KLAYOUT LIBRARY
+# PCELLS
 
-def _pcell_classes():
-    import pya
+class MosStack(db.PCellDeclarationHelper):
+    """Gates on one shared diffusion, with a contact column and a Metal1 pad at every source and drain."""
 
-    class MosStack(pya.PCellDeclarationHelper):
-        def __init__(self):
-            super().__init__()
-            self.param("kind", self.TypeString, "Device (nmos or pmos)", default="nmos", choices=[["nmos", "nmos"], ["pmos", "pmos"]])
-            self.param("w", self.TypeInt, "Width (nm)", default=300)
-            self.param("l", self.TypeInt, "Length (nm)", default=130)
-            self.param("gates", self.TypeInt, "Gates on the diffusion", default=1)
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "Device (nmos or pmos)", default="nmos", choices=[["nmos", "nmos"], ["pmos", "pmos"]])
+        self.param("w", self.TypeInt, "Width (nm)", default=300)
+        self.param("l", self.TypeInt, "Length (nm)", default=130)
+        self.param("gates", self.TypeInt, "Gates on the diffusion", default=1)
+        self.param("implant", self.TypeBoolean, "Draw pSD over a pmos stack", default=True)
 
-        def display_text_impl(self):
-            return f"MosStack({self.kind} {self.gates} x {self.w}/{self.l} nm)"
+    def display_text_impl(self):
+        return f"MosStack({self.kind} {self.gates} x {self.w}/{self.l} nm)"
 
-        def produce_impl(self):
-            draw_mos_stack(self.cell, 0, 0, self.w, self.l, self.gates)
-            if self.kind == "pmos":
-                margin = RULES["pSD.c"]
-                box = self.cell.bbox()
-                _box(self.cell, "pSD", box.left - margin, -margin, box.right + margin, self.w + margin)
+    def produce_impl(self):
+        draw_mos_stack(self.cell, 0, 0, self.w, self.l, self.gates)
+        if self.kind == "pmos" and self.implant:
+            margin = RULES["pSD.c"]
+            box = self.cell.bbox()
+            _box(self.cell, "pSD", box.left - margin, -margin, box.right + margin, self.w + margin)
 
-    class Tie(pya.PCellDeclarationHelper):
-        def __init__(self):
-            super().__init__()
-            self.param("length", self.TypeInt, "Length (nm)", default=480)
-            self.param("height", self.TypeInt, "Height (nm)", default=300)
-            self.param("pitch", self.TypeInt, "Contact pitch (nm)", default=480)
 
-        def display_text_impl(self):
-            return f"Tie({self.length} nm)"
+class Tie(db.PCellDeclarationHelper):
+    """A tie diffusion with a contact every pitch."""
 
-        def produce_impl(self):
-            draw_tie(self.cell, 0, self.length, self.height // 2, self.height, self.pitch)
+    def __init__(self):
+        super().__init__()
+        self.param("length", self.TypeInt, "Length (nm)", default=480)
+        self.param("height", self.TypeInt, "Height (nm)", default=300)
+        self.param("pitch", self.TypeInt, "Contact pitch (nm)", default=480)
 
-    class Library(pya.Library):
-        def __init__(self):
-            self.description = "flqgen devices"
-            self.layout().register_pcell("MosStack", MosStack())
-            self.layout().register_pcell("Tie", Tie())
-            self.register("flqgen")
+    def display_text_impl(self):
+        return f"Tie({self.length} nm)"
 
-    return Library
+    def produce_impl(self):
+        draw_tie(self.cell, 0, self.length, 0, self.height, self.pitch)
+
+
+class QapgCell(db.PCellDeclarationHelper):
+    """A whole flqgen cell, drawn from its description, for placing in the KLayout editor."""
+
+    def __init__(self):
+        super().__init__()
+        from .library import names
+        self.param("name", self.TypeString, "Cell", default=names()[0], choices=[[name, name] for name in names()])
+
+    def display_text_impl(self):
+        return self.name
+
+    def produce_impl(self):
+        from .library import cell
+        from .qapg import build
+        scratch = db.Layout()
+        scratch.dbu = self.layout.dbu
+        drawn, _ = build(scratch, cell(self.name))
+        drawn.flatten(True)
+        for index in scratch.layer_indexes():
+            target = self.layout.layer(scratch.get_info(index))
+            self.cell.shapes(target).insert(drawn.shapes(index))
+
+
+def place(cell, pcell, x, y, **params):
+    """Draw a PCell variant into cell at (x, y) and return the variant."""
+    layout = cell.layout()
+    declaration = layout.pcell_declaration(pcell.__name__)
+    if declaration is None:
+        layout.register_pcell(pcell.__name__, pcell())
+        declaration = layout.pcell_declaration(pcell.__name__)
+    variant = layout.cell(layout.add_pcell_variant(declaration.id(), params))
+    cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(db.Point(x, y))))
+    return variant
+
+
+class Library(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "flqgen devices and cells for IHP SG13G2"
+        for pcell in (MosStack, Tie, QapgCell):
+            self.layout().register_pcell(pcell.__name__, pcell())
+        self.register("flqgen")
 
 
 def register_library():
-    """Make the device PCells placeable from the KLayout editor as library flqgen."""
-    return _pcell_classes()()
+    """Make the PCells placeable from the KLayout editor as library flqgen."""
+    return Library()

@@ -4,7 +4,8 @@ import klayout.db as db
 
 from . import route
 from . import template as tp
-from .devices import PAD_HIGH, PAD_WIDE, draw_mos_stack, sd_pitch
+from . import devices
+from .devices import PAD_HIGH, PAD_WIDE, sd_pitch
 from .tech import LAYERS, MIN_L, MIN_W, NMOS, PMOS, RULES
 
 SD_MARGIN = 300                  # cell edge to the first contact column: Act.b / 2 past the diffusion
@@ -266,6 +267,7 @@ def build(layout, spec):
         width = tp.SITE * spec.sites
         tp.draw_frame(cell, width)
         label_ports(cell, spec, width, {}, None, None)
+        cell.flatten(True)
         return cell, None
     placed, width = place(spec)
     tp.draw_frame(cell, width)
@@ -274,13 +276,15 @@ def build(layout, spec):
     # DEVICES
     for row, items in placed.items():
         for run in runs(items, pitch):
-            draw_mos_stack(cell, run[0].gate_x - pitch // 2, row_bottom(spec, row), row_width(spec, row), MIN_L, len(run))
+            devices.place(cell, devices.MosStack, run[0].gate_x - pitch // 2, row_bottom(spec, row), kind="nmos" if row == route.BOTTOM else "pmos",
+                          w=row_width(spec, row), l=MIN_L, gates=len(run), implant=False)
 
     channel = channel_of(spec, placed, width)
     plan = route.place_spots(channel, route.plan(channel))
     draw_poly(cell, spec, placed, channel, plan)
     draw_wires(cell, channel, plan)
     label_ports(cell, spec, width, channel.pad_y, channel, plan)
+    cell.flatten(True)
     return cell, plan
 
 

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .devices import draw_tie
+from . import devices
 from .tech import layer
 
 # ROW FRAME (nm)
@@ -68,7 +68,7 @@ def draw_frame(cell, width, straps=True):
 
     # TIES, one contact a site
     for y in (0, top):
-        draw_tie(cell, 0, width, y, 2 * TIE_HALF, SITE)
+        devices.place(cell, devices.Tie, 0, y, length=width, height=2 * TIE_HALF, pitch=SITE)
 
     # STRAPS
     if straps:

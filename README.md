@@ -22,6 +22,8 @@ The cells, rows and faults of the specification that are not built yet are liste
 | `make test` | runs the unit tests (pytest) |
 | `make views` | copies the views just built over the committed ones in spice/, lef/ and verilog/ |
 
+To place the device PCells (MosStack, Tie) or a whole cell (QapgCell) in the KLayout editor, start KLayout with `klayout -rm klayout/flqgen_library.py`, which registers them as the library flqgen.
+
 The build needs Python 3.10 or newer with the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the rest and runs both commands.
 
 ## Sign-off
