@@ -77,6 +77,27 @@ CELLS = {
 }
 
 
+# CELLS AND BLOCKS OF THE SPECIFICATION NOT BUILT YET, with the rules they must take on
+PLANNED = {
+    "flq_xor2n_1": "Y = A ^ B, N-type",
+    "flq_and2n_1": "Y = A & B, Y_N = !(A & B), N-type",
+    "flq_xor2p_1": "Y = A ^ B, P-type",
+    "flq_cntbit_1": "carry-save counter bit; its internal N-P loop must hold at 50 MHz with 5 ns PC edges at every corner",
+    "flq_fan_1": "full adder, N-type",
+    "flq_pgn_1": "P = A ^ B, G = A & B, N-type",
+    "flq_copn_1": "carry operator G = G1 + P1 G0, P = P1 P0, N-type",
+    "flq_copp_1": "carry operator, P-type",
+    "flq_pcdrv_1": "1N1P power-clock driver switches",
+    "flq_nand2t_1": "three-transistor NAND with stated output levels",
+    "flq_nor2t_1": "three-transistor NOR with stated output levels",
+    "flq_pff_1": "pulse-triggered capture flip-flop; as the read-out register it captures bit k exactly k cycles after bit 0",
+    "flq_demo": "sign-off block with every row cell, flipped rows and kit cells",
+    "flq_counter8": "hit counter; two flq_bufp_1 and flq_bufn_1 sampling pairs stand ahead of the branch to the edge detector",
+    "kit_counter8": "clock-gated sg13g2_stdcell counter with the same synchroniser depth and edge detector",
+    "flq_ksa8": "8-bit Kogge-Stone adder",
+}
+
+
 def cell(name):
     try:
         return CELLS[name]()

@@ -1,5 +1,7 @@
 import pytest
 
+from conftest import ROOT
+
 from flqgen import library, qapg
 from flqgen.tech import NMOS, PMOS
 
@@ -100,3 +102,21 @@ def test_order_that_shares_no_diffusion():
 def test_function_stated_apart_from_the_devices():
     spec = library.cell("flq_bufp_1")
     assert spec.function == {"Y": "A", "Y_N": "!A"}
+
+
+def pending_keys():
+    keys = []
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def test_every_planned_cell_and_block_stands_in_pending():
+    listed = {key.split(":")[2] for key in pending_keys() if key.split(":")[1] in ("cell", "block")}
+    assert set(library.PLANNED) == listed
+
+
+def test_no_built_cell_stands_in_pending_as_unbuilt():
+    listed = {key.split(":")[2] for key in pending_keys() if key.split(":")[1] in ("cell", "block")}
+    assert not listed & set(library.names())
