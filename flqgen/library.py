@@ -3,28 +3,30 @@ from .tech import NMOS, PMOS
 
 QAPG_PORTS = ["A", "A_N", "PC", "PC_N", "VST", "Y", "Y_N", "VDD", "VSS"]
 
-# DEVICE SIZES (nm)
+# DEVICE SIZES (nm), from the pre-layout chain at ff with 5 ns PC edges (doc/studies/prelayout_sizing.md)
 SIZES = {
-    "boot": Size(300, 130, "passes the evaluated level to the pair's gate while PC is high; the least width that holds one contact"),
-    "pair": Size(560, 130, "charges the evaluated node to the PC peak; twice the evaluating width, as in the thesis's widp"),
-    "tree": Size(300, 130, "isolation and evaluation devices, as the thesis's widn"),
-    "pass": Size(300, 130, "transmission gate device on PC"),
-    "pass_off": Size(560, 130, "transmission gate device on PC_N"),
-    "hold_p": Size(560, 130, "holding inverter pull-up"),
+    "boot": Size(300, 130, "passes the evaluated node to the gate of the pair; narrower lowers the held level on a 5 ns edge"),
+    "pair": Size(560, 130, "charges the evaluated node from PC; the widest pmos of the row, and the pair sets the race margin"),
+    "tree": Size(300, 130, "isolation; a wider device lets a racing input through on a 5 ns edge"),
+    "pass": Size(300, 130, "transmission gate on PC"),
+    "pass_off": Size(560, 130, "transmission gate on PC_N, at the pmos row width"),
+    "hold_p": Size(560, 130, "holding inverter pull-up from VST, at the pmos row width"),
     "hold_n": Size(300, 130, "holding inverter pull-down"),
 }
 
+# A P-type gate swaps the frame's types, so each role takes the width of its new type.
+SIZES_P = dict(SIZES, **{
+    "boot": Size(560, 130, "passes the evaluated node to the gate of the pair, pmos at the row width"),
+    "pair": Size(600, 130, "pulls the evaluated node to PC; two 0.30 um fingers, which hold the held output at 98.7% "
+                           "of VST on a 5 ns edge at ff where one finger left 78.7%", fingers=2),
+    "tree": Size(560, 130, "isolation, pmos at the row width"),
+    "pass": Size(560, 130, "transmission gate on PC, pmos at the row width"),
+    "pass_off": Size(300, 130, "transmission gate on PC_N, nmos"),
+})
+
 
 def sizes_for(kind):
-    """Sizes of each role; a P-type gate swaps the types, so the widths follow the type of each device."""
-    if kind == "N":
-        return SIZES
-    swapped = dict(SIZES)
-    for role in ("boot", "tree", "pass"):
-        swapped[role] = Size(560, 130, SIZES[role].reason + "; pmos in the P-type gate, at the pmos width")
-    for role in ("pair", "pass_off"):
-        swapped[role] = Size(300, 130, SIZES[role].reason + "; nmos in the P-type gate, at the nmos width")
-    return swapped
+    return SIZES if kind == "N" else SIZES_P
 
 
 BUFFER_TREE = [("MN1", "eval_n", "PC", "A_N"), ("MN2", "eval", "PC", "A")]
@@ -41,10 +43,10 @@ BUFN_COLUMNS = [
 
 BUFP_COLUMNS = [
     ("MNO1@Y", "MPO1@Y"), "|",
-    ("MTB2@held_n", "MT2@held_n"), ("MP1", "MN1"), "|",
+    ("MTB2@held_n", "MT2@held_n"), ("MP1", "MN1"), ("MP1", None), "|",
     (None, "MB1@boot1"), "|",
     (None, "MB2@eval_n"), "|",
-    ("MP2@PC", "MN2@A"), ("MTB1", "MT1"), "|",
+    ("MP2@eval", None), ("MP2", "MN2@A"), ("MTB1", "MT1"), "|",
     ("MNO2@VSS", "MPO2@VST"),
 ]
 

@@ -23,8 +23,13 @@ class Device:
     gate: str
     source: str
     bulk: str
-    w: int                        # nm
+    w: int                        # nm, all fingers together
     l: int = MIN_L
+    fingers: int = 1
+
+    @property
+    def finger_w(self):
+        return self.w // self.fingers
 
     @property
     def row(self):
@@ -36,6 +41,7 @@ class Size:
     w: int
     l: int
     reason: str
+    fingers: int = 1
 
 
 @dataclasses.dataclass
@@ -77,7 +83,7 @@ def frame(kind, sizes, tree):
 
     def make(name, model, drain, gate, source, role):
         size = sizes[role]
-        return Device(name, model, drain, gate, source, bulk(model), size.w, size.l)
+        return Device(name, model, drain, gate, source, bulk(model), size.w, size.l, size.fingers)
 
     devices = [
         make("MB1", evaluate, "boot1", "PC", "eval", "boot"),
@@ -107,13 +113,17 @@ def check(cell):
     for device in cell.devices:
         if device.model not in (NMOS, PMOS):
             raise DescriptionError(f"{cell.name}: {device.name} has the unknown model {device.model}")
-        if device.w < MIN_W:
-            raise DescriptionError(f"{cell.name}: {device.name} is {device.w} nm wide, under the kit's least width of {MIN_W} nm")
+        if device.fingers < 1 or device.w % device.fingers:
+            raise DescriptionError(f"{cell.name}: {device.name} is {device.w} nm wide, which {device.fingers} fingers can't share equally")
+        if device.finger_w < MIN_W:
+            raise DescriptionError(f"{cell.name}: {device.name} is {device.finger_w} nm wide a finger, under the kit's least width of {MIN_W} nm")
         if device.l < MIN_L:
             raise DescriptionError(f"{cell.name}: {device.name} is {device.l} nm long, under the kit's least length of {MIN_L} nm")
     placed = [name.split("@")[0] for column in cell.columns if not isinstance(column, str) for name in column if name]
-    if sorted(placed) != sorted(names):
-        missing, extra = set(names) - set(placed), [name for name in placed if name not in names or placed.count(name) > 1]
+    wanted = [device.name for device in cell.devices for _ in range(device.fingers)]
+    if sorted(placed) != sorted(wanted):
+        missing = {name for name in names if placed.count(name) < wanted.count(name)}
+        extra = [name for name in placed if placed.count(name) > wanted.count(name)]
         raise DescriptionError(f"{cell.name}: the columns place {sorted(set(extra))} wrongly and leave out {sorted(missing)}")
     nets = {net for device in cell.devices for net in (device.drain, device.gate, device.source, device.bulk)}
     for port in cell.ports:
@@ -183,7 +193,7 @@ def orient(cell, chain, first=""):
 
 
 def row_width(cell, row):
-    widths = {device.w for device in cell.devices if device.row == row}
+    widths = {device.finger_w for device in cell.devices if device.row == row}
     if len(widths) > 1:
         raise DescriptionError(f"{cell.name}: the generator draws one width a row, not {sorted(widths)}")
     return widths.pop() if widths else 0
@@ -280,7 +290,7 @@ def build(layout, spec):
                           w=row_width(spec, row), l=MIN_L, gates=len(run), implant=False)
 
     channel = channel_of(spec, placed, width)
-    plan = route.place_spots(channel, route.plan(channel))
+    plan = route.plan(channel)
     draw_poly(cell, spec, placed, channel, plan)
     draw_wires(cell, channel, plan)
     label_ports(cell, spec, width, channel.pad_y, channel, plan)

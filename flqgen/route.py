@@ -17,6 +17,7 @@ POLY_PAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
 TRUNK_END = RULES["V1.a"] // 2 + RULES["V1.c1"]
 M2_CLEAR = RULES["Mn.b"]
 M1_CLEAR = RULES["M1.b"]
+MAX_ASSIGNMENTS = 5000           # track assignments tried before the router gives up
 
 
 class RoutingError(Exception):
@@ -152,19 +153,27 @@ def plan(channel):
 
     def search(index):
         if index == len(order):
-            return True
+            yield dict(chosen)
+            return
         net = order[index]
         for track in options[net]:
             if fits(net, track):
                 chosen[net] = track
-                if search(index + 1):
-                    return True
+                yield from search(index + 1)
                 del chosen[net]
-        return False
 
-    if not search(0):
-        raise RoutingError("no assignment of channel tracks fits: " + ", ".join(f"{net} {trunked[net]} {options[net]}" for net in order))
-    return Plan(dict(chosen), trunked, columns, {})
+    tried, last = 0, None
+    for tracks in search(0):
+        tried += 1
+        try:
+            return place_spots(channel, Plan(tracks, dict(trunked), columns, {}))
+        except RoutingError as error:
+            last = error
+        if tried == MAX_ASSIGNMENTS:
+            break
+    if last:
+        raise RoutingError(f"{last} in any of the {tried} track assignments tried")
+    raise RoutingError("no assignment of channel tracks fits: " + ", ".join(f"{net} {trunked[net]} {options[net]}" for net in order))
 
 
 def m2_shapes(channel, plan):

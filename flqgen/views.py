@@ -34,7 +34,7 @@ def cdl(spec):
              f"*.PININFO {pininfo}"]
     for device in spec.devices:
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"w={um(device.w)}u l={um(device.l)}u ng=1 m=1")
+                     f"w={um(device.w)}u l={um(device.l)}u ng={device.fingers} m=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 

@@ -58,7 +58,7 @@ def narrowed(width):
 
 
 def test_device_narrower_than_the_kit_minimum():
-    with pytest.raises(qapg.DescriptionError, match="MN1 is 145 nm wide, under the kit's least width of 150 nm"):
+    with pytest.raises(qapg.DescriptionError, match="MN1 is 145 nm wide a finger, under the kit.s least width of 150 nm"):
         qapg.check(narrowed(145))
 
 

@@ -2,7 +2,9 @@ import klayout.db as db
 import pytest
 
 from conftest import built, region
+from flqgen import library
 from flqgen import template as tp
+from flqgen.tech import NMOS, PMOS
 
 
 def boundary(cell):
@@ -78,7 +80,7 @@ def test_devices_on_their_halves(name):
     gates = region(cell, "GatPoly") & region(cell, "Activ")
     pmos = gates & region(cell, "pSD")
     nmos = gates - region(cell, "pSD")
-    assert pmos.count() == 6 or pmos.count() == 8
-    assert pmos.count() + nmos.count() == 14
+    fingers = {model: sum(device.fingers for device in library.cell(name).devices if device.model == model) for model in (NMOS, PMOS)}
+    assert (nmos.count(), pmos.count()) == (fingers[NMOS], fingers[PMOS])
     assert all(polygon.bbox().bottom >= tp.NWELL_BOTTOM for polygon in pmos.each())
     assert all(polygon.bbox().top <= tp.NWELL_BOTTOM for polygon in nmos.each())
