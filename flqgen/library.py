@@ -1,5 +1,4 @@
 from .qapg import Cell, DescriptionError, Size, frame
-from .tech import NMOS, PMOS
 
 QAPG_PORTS = ["A", "A_N", "PC", "PC_N", "VST", "Y", "Y_N", "VDD", "VSS"]
 

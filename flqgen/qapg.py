@@ -50,7 +50,7 @@ class Cell:
     kind: str                     # "N", "P" or "tap"
     ports: list
     devices: list
-    columns: list                 # (bottom device, top device) a gate column, or "|" for a diffusion break
+    columns: list                 # (bottom device, top device) a gate column; a string of bars is a diffusion break, a pitch a bar
     function: dict                # output: Verilog expression of the inputs, stated apart from the devices
     inputs: list
     outputs: list
@@ -420,7 +420,6 @@ def pin_shapes(spec, channel, plan, width):
     result = {}
     if channel is None:
         return result
-    half = PAD_WIDE // 2
     for terminal in channel.terminals:
         if terminal.kind != "sd" or terminal.net not in spec.inputs + spec.outputs:
             continue

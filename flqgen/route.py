@@ -1,5 +1,4 @@
 import dataclasses
-import itertools
 
 from . import template as tp
 from .tech import RULES
@@ -60,6 +59,15 @@ def overlap(a, b, clear):
     return a[0] < b[1] + clear and b[0] < a[1] + clear
 
 
+def by_column(channel, kind):
+    """{x: {row: net}} of the terminals of one kind."""
+    found = {}
+    for terminal in channel.terminals:
+        if terminal.kind == kind:
+            found.setdefault(terminal.x, {})[terminal.row] = terminal.net
+    return found
+
+
 def plan(channel):
     """Give each net that needs a trunk a channel track, and place the strap stacks."""
     by_net = {}
@@ -110,18 +118,11 @@ def plan(channel):
 
     # VERTICAL ORDER
     above = []          # (upper net, lower net, least step)
-    sd_at = {}
-    for terminal in channel.terminals:
-        if terminal.kind == "sd":
-            sd_at.setdefault(terminal.x, {})[terminal.row] = terminal.net
-    for x, rows in sd_at.items():
+    for x, rows in by_column(channel, "sd").items():
         upper, lower = rows.get(TOP), rows.get(BOTTOM)
         if upper and lower and upper != lower and upper in trunked and lower in trunked and upper not in tp.STRAP_TRACKS and lower not in tp.STRAP_TRACKS:
             above.append((upper, lower, 1))
-    gate_at = {}
-    for terminal in channel.terminals:
-        if terminal.kind == "gate":
-            gate_at.setdefault(terminal.x, {})[terminal.row] = terminal.net
+    gate_at = by_column(channel, "gate")
     for x, rows in gate_at.items():
         upper, lower = rows.get(TOP), rows.get(BOTTOM)
         if upper and lower and upper != lower:
@@ -240,11 +241,3 @@ def trunk_clash(plan, net, x):
     stretched = (min(x0, x - TRUNK_END), max(x1, x + TRUNK_END))
     return any(other != net and track == plan.tracks[net] and overlap(stretched, plan.extents[other], M1_CLEAR)
                for other, track in plan.tracks.items())
-
-
-def nets_of(channel):
-    return sorted({t.net for t in channel.terminals})
-
-
-def pairs(items):
-    return itertools.combinations(items, 2)

@@ -9,10 +9,18 @@ Each cell is generated from its description by the Python package `flqgen`, whic
 | cell | function | width |
 |---|---|---|
 | flq_bufn_1 | buffer/inverter, N-type: Y = A, Y_N = !A | 16 sites |
-| flq_bufp_1 | buffer/inverter, P-type | 16 sites |
+| flq_bufp_1 | buffer/inverter, P-type | 18 sites |
 | flq_tap_1 | rails, ties and the three straps, to fill gaps in QAPG rows | 2 sites |
 
 The cells, rows and faults of the specification that are not built yet are listed in signoff/pending.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/cell_template.md | the row template, straps, device rows and in-cell routing |
+| doc/design_review.rst | the project's review table, with what covers each finding |
+| doc/studies/prelayout_sizing.md | pre-layout sizing of the buffers and the race at the longest PC edge |
 
 ## Commands
 

@@ -34,7 +34,7 @@ flq_tap_1 is two sites wide. A one-site tap would leave strap pieces of 0.096 um
 | nmos | bottom at y = 0.48 (pSD.j from the substrate tie's pSD) | one column at every source and drain | 0.13 |
 | pmos | top at y = 3.30 (pSD.i inside the pmos pSD) | one column at every source and drain | 0.13 |
 
-A row holds one device width. The nmos devices are 0.30 um wide, and the pmos devices are 0.56 um, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
+A row holds one finger width. The nmos fingers are 0.30 um wide, and the pmos fingers are 0.56 um, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. A wider device is drawn as fingers of the row width (MP1 and MP2 of flq_bufp_1 are two 0.30 um fingers each). Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
 
 The gates of one row that sit on PC are joined by a poly bar just outside the diffusion (below the pmos row in a P-type cell, above the nmos row in an N-type cell), and one riser device, with no device above or below it, carries the bar into the channel.
 
