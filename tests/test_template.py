@@ -84,3 +84,43 @@ def test_devices_on_their_halves(name):
     assert (nmos.count(), pmos.count()) == (fingers[NMOS], fingers[PMOS])
     assert all(polygon.bbox().bottom >= tp.NWELL_BOTTOM for polygon in pmos.each())
     assert all(polygon.bbox().top <= tp.NWELL_BOTTOM for polygon in nmos.each())
+
+
+# KIT CONVENTIONS, read from the kit's own GDS
+
+def kit_cell(name):
+    import os
+    import pathlib
+    gds = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell(name)
+
+
+@pytest.mark.parametrize("kit", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1"])
+def test_frame_matches_the_kit(kit):
+    kit_layout, kit_cell_ = kit_cell(kit)
+    kit_width = region(kit_cell_, "prBoundary").bbox().width()
+    own_layout, own, _ = built("flq_bufn_1")
+    own_width = boundary(own).width()
+
+    def edges(cell, name, width):
+        box = region(cell, name).bbox()
+        return box.left, box.bottom, box.right - width, box.top
+
+    assert edges(own, "NWell", own_width) == edges(kit_cell_, "NWell", kit_width)
+    assert region(own, "Metal1").bbox().top == region(kit_cell_, "Metal1").bbox().top
+    kit_psd = sorted((p.bbox().bottom, p.bbox().top) for p in region(kit_cell_, "pSD").merged().each())
+    own_psd = sorted((p.bbox().bottom, p.bbox().top) for p in region(own, "pSD").merged().each())
+    assert own_psd == kit_psd
+    kit_ties = sorted((p.bbox().bottom, p.bbox().top) for p in region(kit_cell_, "Activ").merged().each() if p.bbox().width() == kit_width)
+    own_ties = sorted((p.bbox().bottom, p.bbox().top) for p in region(own, "Activ").merged().each() if p.bbox().width() == own_width)
+    assert own_ties == kit_ties
+
+
+def test_nwell_edge_is_the_kits_most_common():
+    kit_layout, _ = kit_cell("sg13g2_inv_1")
+    index = kit_layout.find_layer(db.LayerInfo(31, 0))
+    bottoms = [db.Region(cell.begin_shapes_rec(index)).bbox().bottom for cell in kit_layout.each_cell()
+               if not db.Region(cell.begin_shapes_rec(index)).is_empty()]
+    assert max(set(bottoms), key=bottoms.count) == tp.NWELL_BOTTOM

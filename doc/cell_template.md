@@ -1,6 +1,6 @@
 # Cell template
 
-Every flqgen row cell is 3.78 um high and a whole number of 0.48 um sites wide, with its boundary on prBoundary (189/4). The edges copy those of sg13g2_stdcell, as read from the kit's GDS (sg13g2_inv_1 and its neighbours), so that our cells abut kit cells in any order and flip. All figures below are in um from the cell origin, and flqgen/template.py holds them once.
+Every flqgen row cell is 3.78 um high and a whole number of 0.48 um sites wide, with its boundary on prBoundary (189/4). The edges copy those of sg13g2_stdcell, as read from the kit's GDS, so that our cells abut kit cells in any order and flip. Of the kit's 84 cells with an N-well, 72 start it at y = 1.75 um with pSD from 1.76 um, and the template takes that convention. tests/test_template.py compares the frame with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1. All figures below are in um from the cell origin, and flqgen/template.py holds them once.
 
 ## Frame
 

@@ -25,7 +25,7 @@ Produced by `python3 benches/prelayout/run_prelayout.py --work build/prelayout` 
 
 Every evaluation meets the swing limits (at least 90% for N-type, at most 10% for P-type) with a wide margin, and the word is correct at every stage.
 
-A hand estimate agrees at tt. Once eval_n has fallen, boot2 follows it through MB2, so MP2 conducts with its gate near 0 V and its source on PC, and eval settles at the PC peak (100%) with no threshold drop. The bench gives 99.997%. The P-type mirror image settles at 0 V, and the bench gives 0.002%.
+A hand estimate agrees at tt. Once eval_n has fallen, boot2 follows it through MB2, so MP2 conducts with its gate near 0 V and its source on PC, and eval settles at the PC peak (100%) with no threshold drop. The bench gives 99.997%. The P-type mirror image settles at 0 V, and the bench gives 0.002%. A held high output is a holding inverter's pull-up to VST, so it should sit at 100% of VST, and the bench gives 99.86%.
 
 tests/test_prelayout_chain.py runs the measurement code of chain_core.inc on ideal latches with chosen evaluated-node levels, in both orders of the stages, and tests/test_prelayout_bench.py tests the runner's limits on printed figures.
 
