@@ -78,7 +78,7 @@ CELLS = {
 }
 
 
-# CELLS AND BLOCKS OF THE SPECIFICATION NOT BUILT YET, with the rules they must take on
+# CELLS AND BLOCKS NOT BUILT YET, with the rules they must take on
 PLANNED = {
     "flq_xor2n_1": "Y = A ^ B, N-type",
     "flq_and2n_1": "Y = A & B, Y_N = !(A & B), N-type",
