@@ -7,8 +7,6 @@ BOTTOM, TOP = "n", "p"
 RAIL_NETS = {BOTTOM: "VSS", TOP: "VDD"}
 
 # SHAPE SIZES (nm)
-PAD_LONG = 290                   # Metal1 or Metal2 around a via, with the end cap on one axis
-PAD_SHORT = 210
 M2_PAD_WIDE = 290
 M2_PAD_HIGH = 200
 M2_BODY = 200
