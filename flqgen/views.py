@@ -43,7 +43,7 @@ def cdl(spec):
 
 def rectangles(region):
     """Manhattan region as a list of boxes, in a fixed order."""
-    boxes = [polygon.bbox() for polygon in region.merged().decompose_trapezoids(db.Polygon.TD_htrapezoids if hasattr(db.Polygon, "TD_htrapezoids") else 1).each()]
+    boxes = [polygon.bbox() for polygon in region.merged().decompose_trapezoids(db.Polygon.TD_htrapezoids).each()]
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
