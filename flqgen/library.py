@@ -16,7 +16,7 @@ SIZES = {
 # A P-type gate swaps the frame's types, so each role takes the width of its new type.
 SIZES_P = dict(SIZES, **{
     "boot": Size(560, 130, "passes the evaluated node to the gate of the pair, pmos at the row width"),
-    "pair": Size(600, 130, "pulls the evaluated node to PC; two 0.30 um fingers, which hold the held output at 98.7% "
+    "pair": Size(600, 130, "pulls the evaluated node to PC; two 0.30 um fingers, which hold the held output at 98.5% "
                            "of VST on a 5 ns edge at ff where one finger left 78.7%", fingers=2),
     "tree": Size(560, 130, "isolation, pmos at the row width"),
     "pass": Size(560, 130, "transmission gate on PC, pmos at the row width"),

@@ -8,17 +8,21 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 REPO = BENCH.parent.parent
 PDK = "ihp-sg13g2"
 
-CORNERS = {
-    "tt": ("mos_tt", 25, 1.20),
-    "ss": ("mos_ss", 125, 1.08),
-    "ff": ("mos_ff", -40, 1.32),
-}
+
+def locked_corners():
+    """{process: (model section, temperature, peak volts)} of the cell library's locked corners."""
+    limits = tomllib.loads((REPO / "signoff" / "qapg.limits.toml").read_text())
+    return {corner["process"]: (f"mos_{corner['process']}", corner["temp"], corner["vdd"]) for corner in limits["corner"]}
+
+
+CORNERS = locked_corners()
 
 DECKS = {
     "chain": "bufn_bufp_chain.sp",
