@@ -97,29 +97,6 @@ class Tie(db.PCellDeclarationHelper):
         draw_tie(self.cell, 0, self.length, 0, self.height, self.pitch)
 
 
-class QapgCell(db.PCellDeclarationHelper):
-    """A whole flqgen cell, drawn from its description, for placing in the KLayout editor."""
-
-    def __init__(self):
-        super().__init__()
-        from .library import names
-        self.param("name", self.TypeString, "Cell", default=names()[0], choices=[[name, name] for name in names()])
-
-    def display_text_impl(self):
-        return self.name
-
-    def produce_impl(self):
-        from .library import cell
-        from .qapg import build
-        scratch = db.Layout()
-        scratch.dbu = self.layout.dbu
-        drawn, _ = build(scratch, cell(self.name))
-        drawn.flatten(True)
-        for index in scratch.layer_indexes():
-            target = self.layout.layer(scratch.get_info(index))
-            self.cell.shapes(target).insert(drawn.shapes(index))
-
-
 def place(cell, pcell, x, y, **params):
     """Draw a PCell variant into cell at (x, y) and return the variant."""
     layout = cell.layout()
@@ -130,17 +107,3 @@ def place(cell, pcell, x, y, **params):
     variant = layout.cell(layout.add_pcell_variant(declaration.id(), params))
     cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(db.Point(x, y))))
     return variant
-
-
-class Library(db.Library):
-    def __init__(self):
-        super().__init__()
-        self.description = "flqgen devices and cells for IHP SG13G2"
-        for pcell in (MosStack, Tie, QapgCell):
-            self.layout().register_pcell(pcell.__name__, pcell())
-        self.register("flqgen")
-
-
-def register_library():
-    """Make the PCells placeable from the KLayout editor as library flqgen."""
-    return Library()

@@ -1,16 +1,15 @@
-from .qapg import Cell, DescriptionError, Size, frame
-
-QAPG_PORTS = ["A", "A_N", "PC", "PC_N", "VST", "Y", "Y_N", "VDD", "VSS"]
+from .description import Cell, DescriptionError, Size, frame, ports_in_kit_order
 
 # DEVICE SIZES (nm), from the pre-layout chain at ff with 5 ns PC edges (doc/studies/prelayout_sizing.md)
 SIZES = {
     "boot": Size(300, 130, "passes the evaluated node to the gate of the pair; narrower lowers the held level on a 5 ns edge"),
     "pair": Size(560, 130, "charges the evaluated node from PC; the widest pmos of the row, and the pair sets the race margin"),
-    "tree": Size(300, 130, "isolation; a wider device lets a racing input through on a 5 ns edge"),
+    "isolation": Size(300, 130, "isolation; a wider device lets a racing input through on a 5 ns edge"),
     "pass": Size(300, 130, "transmission gate on PC"),
     "pass_off": Size(560, 130, "transmission gate on PC_N, at the pmos row width"),
     "hold_p": Size(560, 130, "holding inverter pull-up from VST, at the pmos row width"),
     "hold_n": Size(300, 130, "holding inverter pull-down"),
+    "tree": Size(300, 130, "pass-gate tree, at the nmos row width"),
 }
 
 # A P-type gate swaps the frame's types, so each role takes the width of its new type.
@@ -18,7 +17,7 @@ SIZES_P = dict(SIZES, **{
     "boot": Size(560, 130, "passes the evaluated node to the gate of the pair, pmos at the row width"),
     "pair": Size(600, 130, "pulls the evaluated node to PC; two 0.30 um fingers, which hold the held output at 98.5% "
                            "of VST on a 5 ns edge at ff where one finger left 78.7%", fingers=2),
-    "tree": Size(560, 130, "isolation, pmos at the row width"),
+    "isolation": Size(560, 130, "isolation, pmos at the row width"),
     "pass": Size(560, 130, "transmission gate on PC, pmos at the row width"),
     "pass_off": Size(300, 130, "transmission gate on PC_N, nmos"),
 })
@@ -28,7 +27,7 @@ def sizes_for(kind):
     return SIZES if kind == "N" else SIZES_P
 
 
-BUFFER_TREE = [("MN1", "eval_n", "PC", "A_N"), ("MN2", "eval", "PC", "A")]
+BUFFER_TREE = [("MN1", "eval_n", "PC", "A_N", "isolation"), ("MN2", "eval", "PC", "A", "isolation")]
 
 # COLUMN ORDER: (nmos device, pmos device) a gate column, bars for diffusion breaks
 BUFN_COLUMNS = [
@@ -54,7 +53,7 @@ def buffer(kind):
     return Cell(
         name=f"flq_buf{kind.lower()}_1",
         kind=kind,
-        ports=list(QAPG_PORTS),
+        ports=ports_in_kit_order(["Y", "Y_N"], ["A", "A_N"]),
         devices=frame(kind, sizes_for(kind), BUFFER_TREE),
         columns=BUFN_COLUMNS if kind == "N" else BUFP_COLUMNS,
         function={"Y": "A", "Y_N": "!A"},
@@ -66,22 +65,82 @@ def buffer(kind):
     )
 
 
+# PASS-GATE TREES (name, drain, gate, source, size), from QAPGXOR2n and QAPGAND2n of the thesis, appendix B
+XOR_TREE = [
+    ("MN1", "eval_n", "PC", "tree_n", "isolation"),
+    ("MN2", "eval", "PC", "tree", "isolation"),
+    ("MN3", "tree", "B_N", "A", "tree"),
+    ("MN4", "tree", "B", "A_N", "tree"),
+    ("MN5", "tree_n", "B", "A", "tree"),
+    ("MN6", "tree_n", "B_N", "A_N", "tree"),
+]
+
+AND_TREE = [
+    ("MN1", "eval_n", "PC", "tree_n", "isolation"),
+    ("MN2", "eval", "PC", "tree", "isolation"),
+    ("MN3", "tree", "B", "A", "tree"),
+    ("MN4", "tree", "B_N", "B", "tree"),
+    ("MN5", "tree_n", "B", "A_N", "tree"),
+    ("MN6", "tree_n", "B_N", "B_N", "tree"),
+]
+
+AND_TREE_REASON = ("With B low the only input at 1 is B_N, so MN6 passes B_N on its own gate, as the thesis's MN16 does. "
+                   "The pair charges the high evaluated node from PC, so the threshold drop that MN6 leaves on tree_n "
+                   "does not reach the held level.")
+
+XOR2N_COLUMNS = [
+    ("MNO1@Y", "MPO1@Y"), ("MNO2", "MPO2"), "|",
+    ("MT2", "MTB2"), "||",
+    ("MT1", "MTB1"), ("MB1", None), "|",
+    ("MB2", None), ("MN1", "MP1"), (None, "MP2"),
+    ("MN2", None), ("MN4", None), ("MN6", None), ("MN5", None), ("MN3", None),
+]
+
+AND2N_COLUMNS = [
+    ("MNO1@Y", "MPO1@Y"), ("MNO2", "MPO2"), "|",
+    ("MT2", "MTB2"), "||",
+    ("MT1", "MTB1"), ("MB1", None), "|",
+    ("MB2", None), ("MN1", "MP1"), (None, "MP2"),
+    ("MN2", None), ("MN3", None), "|",
+    ("MN4@B", None), "|",
+    ("MN5@A_N", None), ("MN6", None),
+]
+
+
+def gate2(name, tree, columns, function, nearest, reason=""):
+    return Cell(
+        name=name,
+        kind="N",
+        ports=ports_in_kit_order(["Y", "Y_N"], ["A", "A_N", "B", "B_N"]),
+        devices=frame("N", SIZES, tree),
+        columns=columns,
+        function=function,
+        inputs=["A", "A_N", "B", "B_N"],
+        outputs=["Y", "Y_N"],
+        nearest=nearest,
+        sizes=SIZES,
+        riser="MB1",
+        tree_reason=reason,
+    )
+
+
 def tap():
-    return Cell(name="flq_tap_1", kind="tap", ports=["PC", "PC_N", "VST", "VDD", "VSS"], devices=[], columns=[],
+    return Cell(name="flq_tap_1", kind="tap", ports=ports_in_kit_order([], []), devices=[], columns=[],
                 function={}, inputs=[], outputs=[], nearest=["sg13g2_fill_2"], sites=2)
 
 
 CELLS = {
     "flq_bufn_1": lambda: buffer("N"),
     "flq_bufp_1": lambda: buffer("P"),
+    "flq_xor2n_1": lambda: gate2("flq_xor2n_1", XOR_TREE, XOR2N_COLUMNS, {"Y": "A ^ B", "Y_N": "!(A ^ B)"}, ["sg13g2_xor2_1"]),
+    "flq_and2n_1": lambda: gate2("flq_and2n_1", AND_TREE, AND2N_COLUMNS, {"Y": "A & B", "Y_N": "!(A & B)"},
+                                 ["sg13g2_and2_1", "sg13g2_nand2_1"], AND_TREE_REASON),
     "flq_tap_1": tap,
 }
 
 
 # CELLS AND BLOCKS NOT BUILT YET, with the rules they must take on
 PLANNED = {
-    "flq_xor2n_1": "Y = A ^ B, N-type",
-    "flq_and2n_1": "Y = A & B, Y_N = !(A & B), N-type",
     "flq_xor2p_1": "Y = A ^ B, P-type",
     "flq_cntbit_1": "carry-save counter bit; its internal N-P loop must hold at 50 MHz with 5 ns PC edges at every corner",
     "flq_fan_1": "full adder, N-type",
@@ -92,6 +151,7 @@ PLANNED = {
     "flq_nand2t_1": "three-transistor NAND with stated output levels",
     "flq_nor2t_1": "three-transistor NOR with stated output levels",
     "flq_pff_1": "pulse-triggered capture flip-flop; as the read-out register it captures bit k exactly k cycles after bit 0",
+    "flq_first": "routed block of the first release among kit cells, in flipped and unflipped rows",
     "flq_demo": "sign-off block with every row cell, flipped rows and kit cells",
     "flq_counter8": "hit counter; two flq_bufp_1 and flq_bufn_1 sampling pairs stand ahead of the branch to the edge detector",
     "kit_counter8": "clock-gated sg13g2_stdcell counter with the same synchroniser depth and edge detector",

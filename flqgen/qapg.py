@@ -2,133 +2,13 @@ import dataclasses
 
 import klayout.db as db
 
-from . import route
+from . import devices, route
 from . import template as tp
-from . import devices
+from .description import BOTTOM, TOP, Device, DescriptionError, check
 from .devices import PAD_HIGH, PAD_WIDE, sd_pitch
-from .tech import LAYERS, MIN_L, MIN_W, NMOS, PMOS, RULES
+from .tech import LAYERS, MIN_L, RULES
 
 SD_MARGIN = 300                  # cell edge to the first contact column: Act.b / 2 past the diffusion
-
-
-class DescriptionError(Exception):
-    pass
-
-
-@dataclasses.dataclass
-class Device:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    w: int                        # nm, all fingers together
-    l: int = MIN_L
-    fingers: int = 1
-
-    @property
-    def finger_w(self):
-        return self.w // self.fingers
-
-    @property
-    def row(self):
-        return route.BOTTOM if self.model == NMOS else route.TOP
-
-
-@dataclasses.dataclass
-class Size:
-    w: int
-    l: int
-    reason: str
-    fingers: int = 1
-
-
-@dataclasses.dataclass
-class Cell:
-    name: str
-    kind: str                     # "N", "P" or "tap"
-    ports: list
-    devices: list
-    columns: list                 # (bottom device, top device) a gate column; a string of bars is a diffusion break, a pitch a bar
-    function: dict                # output: Verilog expression of the inputs, stated apart from the devices
-    inputs: list
-    outputs: list
-    nearest: list                 # sg13g2_stdcell cells it is compared with
-    sizes: dict = dataclasses.field(default_factory=dict)
-    riser: str = ""               # the device whose gate carries the poly bar up to the PC trunk
-    sites: int = 0                # width in sites, for cells without devices
-
-    def device(self, name):
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise DescriptionError(f"{self.name}: no device {name}")
-
-
-# FRAME OF A QAPG OUTPUT
-
-def frame(kind, sizes, tree):
-    """The devices of one dual-rail output: pair, isolation, tree, transmission gates and holding inverters.
-
-    tree lists (name, drain, gate, source) of the evaluation devices, whose type follows the gate type.
-    """
-    if kind not in ("N", "P"):
-        raise DescriptionError(f"unknown gate type {kind}")
-    evaluate, pair = (NMOS, PMOS) if kind == "N" else (PMOS, NMOS)
-    pass_on, pass_off = (NMOS, PMOS) if kind == "N" else (PMOS, NMOS)
-
-    def bulk(model):
-        return "VSS" if model == NMOS else "VDD"
-
-    def make(name, model, drain, gate, source, role):
-        size = sizes[role]
-        return Device(name, model, drain, gate, source, bulk(model), size.w, size.l, size.fingers)
-
-    devices = [
-        make("MB1", evaluate, "boot1", "PC", "eval", "boot"),
-        make("MB2", evaluate, "boot2", "PC", "eval_n", "boot"),
-        make("MP1", pair, "eval_n", "boot1", "PC", "pair"),
-        make("MP2", pair, "eval", "boot2", "PC", "pair"),
-    ]
-    devices += [make(name, evaluate, drain, gate, source, "tree") for name, drain, gate, source in tree]
-    devices += [
-        make("MT1", pass_on, "eval", "PC", "held", "pass"),
-        make("MTB1", pass_off, "eval", "PC_N", "held", "pass_off"),
-        make("MT2", pass_on, "eval_n", "PC", "held_n", "pass"),
-        make("MTB2", pass_off, "eval_n", "PC_N", "held_n", "pass_off"),
-        make("MPO1", PMOS, "Y", "held_n", "VST", "hold_p"),
-        make("MNO1", NMOS, "Y", "held_n", "VSS", "hold_n"),
-        make("MPO2", PMOS, "Y_N", "held", "VST", "hold_p"),
-        make("MNO2", NMOS, "Y_N", "held", "VSS", "hold_n"),
-    ]
-    return devices
-
-
-def check(cell):
-    """Reject a description that the kit or the generator cannot build, with a message that names the fault."""
-    names = [device.name for device in cell.devices]
-    if len(set(names)) != len(names):
-        raise DescriptionError(f"{cell.name}: device names repeat")
-    for device in cell.devices:
-        if device.model not in (NMOS, PMOS):
-            raise DescriptionError(f"{cell.name}: {device.name} has the unknown model {device.model}")
-        if device.fingers < 1 or device.w % device.fingers:
-            raise DescriptionError(f"{cell.name}: {device.name} is {device.w} nm wide, which {device.fingers} fingers can't share equally")
-        if device.finger_w < MIN_W:
-            raise DescriptionError(f"{cell.name}: {device.name} is {device.finger_w} nm wide a finger, under the kit's least width of {MIN_W} nm")
-        if device.l < MIN_L:
-            raise DescriptionError(f"{cell.name}: {device.name} is {device.l} nm long, under the kit's least length of {MIN_L} nm")
-    placed = [name.split("@")[0] for column in cell.columns if not isinstance(column, str) for name in column if name]
-    wanted = [device.name for device in cell.devices for _ in range(device.fingers)]
-    if sorted(placed) != sorted(wanted):
-        missing = {name for name in names if placed.count(name) < wanted.count(name)}
-        extra = [name for name in placed if placed.count(name) > wanted.count(name)]
-        raise DescriptionError(f"{cell.name}: the columns place {sorted(set(extra))} wrongly and leave out {sorted(missing)}")
-    nets = {net for device in cell.devices for net in (device.drain, device.gate, device.source, device.bulk)}
-    for port in cell.ports:
-        if port not in nets and cell.devices:
-            raise DescriptionError(f"{cell.name}: port {port} reaches no device")
 
 
 # PLACEMENT
@@ -155,8 +35,8 @@ def place(cell):
         gate_x.append(x)
         x += pitch
     columns = [column for column in cell.columns if not isinstance(column, str)]
-    placed = {route.BOTTOM: [], route.TOP: []}
-    for side, row in ((0, route.BOTTOM), (1, route.TOP)):
+    placed = {BOTTOM: [], TOP: []}
+    for side, row in ((0, BOTTOM), (1, TOP)):
         chain, first = [], ""
         for index, column in enumerate(columns + [(None, None)]):
             name = column[side]
@@ -165,6 +45,9 @@ def place(cell):
                 placed[row] += orient(cell, chain, first)
                 chain, first = [], ""
             if name and "@" in name:
+                if chain:
+                    raise DescriptionError(f"{cell.name}: {name} shares the diffusion of the device before it; "
+                                           "'@net' stands only on the first device of a diffusion")
                 name, first = name.split("@")
             if name:
                 device = cell.device(name)
@@ -200,7 +83,7 @@ def row_width(cell, row):
 
 
 def row_bottom(cell, row):
-    return tp.NMOS_BOTTOM if row == route.BOTTOM else tp.PMOS_TOP - row_width(cell, row)
+    return tp.NMOS_BOTTOM if row == BOTTOM else tp.PMOS_TOP - row_width(cell, row)
 
 
 # CHANNEL
@@ -208,37 +91,31 @@ def row_bottom(cell, row):
 def channel_of(cell, placed, width):
     pitch = sd_pitch(MIN_L)
     terminals, sd_seen = [], set()
-    pad_y = {row: row_bottom(cell, row) + row_width(cell, row) // 2 for row in (route.BOTTOM, route.TOP)}
-    bar_row = route.BOTTOM if cell.kind == "N" else route.TOP
-    other = route.TOP if bar_row == route.BOTTOM else route.BOTTOM
-    bar_x = sorted(p.gate_x for p in placed[bar_row] if p.device.gate == "PC")
+    pad_y = {row: row_bottom(cell, row) + row_width(cell, row) // 2 for row in (BOTTOM, TOP)}
+    bar_row = BOTTOM if cell.kind == "N" else TOP
+    other = TOP if bar_row == BOTTOM else BOTTOM
     gates = {row: {p.gate_x: p.device.gate for p in placed[row]} for row in placed}
+    bar_x = bar_gates(cell, placed, bar_row, gates)
     for row, items in placed.items():
         for p in items:
             for x, net in ((p.gate_x - pitch // 2, p.left), (p.gate_x + pitch // 2, p.right)):
                 if (row, x) not in sd_seen:
                     sd_seen.add((row, x))
                     terminals.append(route.Terminal("sd", row, x, net))
-            if row == bar_row and p.device.gate == "PC":
+            if row == bar_row and p.gate_x in bar_x:
                 continue
-            if row == route.TOP and gates[route.BOTTOM].get(p.gate_x) == p.device.gate:
+            if row == TOP and gates[BOTTOM].get(p.gate_x) == p.device.gate:
                 continue  # one poly line with the piece below
             terminals.append(route.Terminal("gate", row, p.gate_x, p.device.gate))
     bar = {}
     if bar_x:
-        inside = [x for row_x, net in gates[bar_row].items() for x in [row_x] if bar_x[0] <= x <= bar_x[-1] and net != "PC"]
-        if inside:
-            raise DescriptionError(f"{cell.name}: a gate of another net lies among the PC gates of the poly bar")
-        if not cell.riser:
-            raise DescriptionError(f"{cell.name}: name the riser device that takes the poly bar up to the PC trunk")
-        riser = cell.device(cell.riser)
-        riser_x = next(p.gate_x for p in placed[bar_row] if p.device is riser)
+        riser_x = next(p.gate_x for p in placed[bar_row] if p.device.name == cell.riser)
         if riser_x in gates[other]:
             raise DescriptionError(f"{cell.name}: the riser {cell.riser} has a device in the other row")
         terminals.append(route.Terminal("gate", bar_row, riser_x, "PC"))
         bar[bar_row] = ("PC", bar_x, *bar_span(cell, bar_row))
     gate_limit = {}
-    if bar_row == route.BOTTOM:
+    if bar_row == BOTTOM:
         least = next(t for t in tp.CHANNEL_TRACKS if tp.track_y(t) - route.POLY_PAD // 2 >= bar_span(cell, bar_row)[1] + RULES["Gat.b"])
         gate_limit[bar_row] = (least, max(tp.CHANNEL_TRACKS))
     else:
@@ -250,9 +127,30 @@ def channel_of(cell, placed, width):
     return route.Channel(width, terminals, pad_y, bar, pinned, gate_limit)
 
 
+def bar_gates(cell, placed, bar_row, gates):
+    """The PC gates that the poly bar joins: the unbroken run of PC gates around the riser.
+
+    A PC gate outside that run takes a gate contact of its own on the PC trunk.
+    """
+    if not any(p.device.gate == "PC" for p in placed[bar_row]):
+        return []
+    if not cell.riser:
+        raise DescriptionError(f"{cell.name}: name the riser device that takes the poly bar up to the PC trunk")
+    row_x = sorted(gates[bar_row])
+    riser_x = [p.gate_x for p in placed[bar_row] if p.device.name == cell.riser]
+    if len(riser_x) != 1:
+        raise DescriptionError(f"{cell.name}: the riser {cell.riser} must be one PC gate of the {bar_row}mos row")
+    first = last = row_x.index(riser_x[0])
+    while first > 0 and gates[bar_row][row_x[first - 1]] == "PC":
+        first -= 1
+    while last < len(row_x) - 1 and gates[bar_row][row_x[last + 1]] == "PC":
+        last += 1
+    return row_x[first:last + 1]
+
+
 def bar_span(cell, row):
     """Bottom and top of the poly bar that joins the PC gates, just outside the diffusion."""
-    if row == route.BOTTOM:
+    if row == BOTTOM:
         top = row_bottom(cell, row) + row_width(cell, row)
         return top + RULES["Gat.d"], top + RULES["Gat.c"] + 40
     bottom = row_bottom(cell, row)
@@ -286,7 +184,7 @@ def build(layout, spec):
     # DEVICES
     for row, items in placed.items():
         for run in runs(items, pitch):
-            devices.place(cell, devices.MosStack, run[0].gate_x - pitch // 2, row_bottom(spec, row), kind="nmos" if row == route.BOTTOM else "pmos",
+            devices.place(cell, devices.MosStack, run[0].gate_x - pitch // 2, row_bottom(spec, row), kind="nmos" if row == BOTTOM else "pmos",
                           w=row_width(spec, row), l=MIN_L, gates=len(run), implant=False)
 
     channel = channel_of(spec, placed, width)
@@ -315,27 +213,28 @@ def draw_poly(cell, spec, placed, channel, plan):
     for row, items in placed.items():
         bottom, width = row_bottom(spec, row), row_width(spec, row)
         for p in items:
-            end = bottom + width + RULES["Gat.c"] if row == route.BOTTOM else bottom - RULES["Gat.c"]
+            end = bottom + width + RULES["Gat.c"] if row == BOTTOM else bottom - RULES["Gat.c"]
             pieces.setdefault(p.gate_x, {})[row] = (p.device.gate, end, p.device.name)
     for row, (net, xs, low, high) in channel.bar.items():
         shape(cell, "GatPoly", xs[0] - half, low, xs[-1] + half, high)
     bar_row = next(iter(channel.bar), None)
+    bar_x = set(channel.bar[bar_row][1]) if channel.bar else set()
     risers = {t.x for t in channel.terminals if t.kind == "gate" and t.net == "PC" and t.row == bar_row}
     for x, rows in pieces.items():
-        lower, upper = rows.get(route.BOTTOM), rows.get(route.TOP)
+        lower, upper = rows.get(BOTTOM), rows.get(TOP)
         one_line = lower and upper and lower[0] == upper[0]
         for row, (net, end, device) in rows.items():
-            if row == bar_row and net == "PC" and x not in risers:
+            if row == bar_row and x in bar_x and x not in risers:
                 low, high = channel.bar[row][2:]
-                target = high if row == route.BOTTOM else low
+                target = high if row == BOTTOM else low
                 shape(cell, "GatPoly", x - half, min(end, target), x + half, max(end, target))
                 continue
-            if one_line and row == route.TOP:
+            if one_line and row == TOP:
                 continue
             y = tp.track_y(plan.tracks[net])
             if one_line:
                 shape(cell, "GatPoly", x - half, lower[1], x + half, upper[1])
-            elif row == route.BOTTOM:
+            elif row == BOTTOM:
                 shape(cell, "GatPoly", x - half, min(end, y), x + half, y)
             else:
                 shape(cell, "GatPoly", x - half, y, x + half, max(end, y))
@@ -359,7 +258,7 @@ def draw_wires(cell, channel, plan):
             continue
         x, net, pad = terminal.x, terminal.net, channel.pad_y[terminal.row]
         if net == route.RAIL_NETS[terminal.row]:
-            if terminal.row == route.BOTTOM:
+            if terminal.row == BOTTOM:
                 shape(cell, "Metal1", x - PAD_WIDE // 2, 0, x + PAD_WIDE // 2, pad)
             else:
                 shape(cell, "Metal1", x - PAD_WIDE // 2, pad, x + PAD_WIDE // 2, tp.HEIGHT)
@@ -403,7 +302,7 @@ def draw_wires(cell, channel, plan):
 def reach_box(terminal, pad):
     """The Metal1 pad of a terminal, stretched towards the channel as far as the lowest or highest trunk allows."""
     x, half = terminal.x, PAD_WIDE // 2
-    if terminal.row == route.BOTTOM:
+    if terminal.row == BOTTOM:
         reach = tp.track_y(min(tp.CHANNEL_TRACKS)) - tp.TRUNK_WIDTH // 2 - RULES["M1.b"]
         return db.Box(x - half, pad - PAD_HIGH // 2, x + half, max(pad + PAD_HIGH // 2, reach))
     reach = tp.track_y(max(tp.CHANNEL_TRACKS)) + tp.TRUNK_WIDTH // 2 + RULES["M1.b"]
@@ -416,17 +315,22 @@ def draw_pin_reach(cell, terminal, pad):
 
 
 def pin_shapes(spec, channel, plan, width):
-    """Metal1 rectangles that carry each signal pin, in nm."""
+    """Metal1 rectangles that carry each signal pin, in nm.
+
+    A pin with a trunk is the trunk, and its sources and drains reach the trunk through Metal2. A pin without one
+    is the pad of its source or drain, stretched towards the channel.
+    """
     result = {}
     if channel is None:
         return result
+    for net in spec.inputs + spec.outputs:
+        if net in plan.tracks:
+            x0, x1 = plan.extents[net]
+            y = tp.track_y(plan.tracks[net])
+            result[net] = [db.Box(x0, y - tp.TRUNK_WIDTH // 2, x1, y + tp.TRUNK_WIDTH // 2)]
     for terminal in channel.terminals:
-        if terminal.kind != "sd" or terminal.net not in spec.inputs + spec.outputs:
-            continue
-        if terminal.net not in plan.tracks:
+        if terminal.kind == "sd" and terminal.net in spec.inputs + spec.outputs and terminal.net not in plan.tracks:
             result.setdefault(terminal.net, []).append(reach_box(terminal, channel.pad_y[terminal.row]))
-        else:
-            raise DescriptionError(f"{spec.name}: the signal pin {terminal.net} has a trunk; give it one terminal or a column")
     return {net: unique(boxes) for net, boxes in result.items()}
 
 

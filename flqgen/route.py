@@ -1,9 +1,9 @@
 import dataclasses
 
 from . import template as tp
+from .description import BOTTOM, TOP
 from .tech import RULES
 
-BOTTOM, TOP = "n", "p"
 RAIL_NETS = {BOTTOM: "VSS", TOP: "VDD"}
 
 # SHAPE SIZES (nm)

@@ -24,12 +24,6 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# DEVICE MODELS
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-MIN_W = 150  # Act.a, and the kit's least W of both low-voltage devices
-MIN_L = 130  # Gat.a1, Gat.a2
-
 # RULES (nm), named as in the SG13G2 layout rules
 RULES = {
     "NW.b1": 1800,
@@ -67,6 +61,14 @@ RULES = {
     "Vn.a": 190,
     "Vn.b": 220,
 }
+
+# DEVICE MODELS
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+MIN_L = RULES["Gat.a"]
+
+# The kit accepts 0.15 um (Act.a), but a source or drain contact needs Cnt.c of diffusion on both sides.
+MIN_W = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 
 
 def layer(layout, name):

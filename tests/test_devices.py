@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from conftest import built, region
-from flqgen import devices
+from flqgen import devices, editor_library
 from flqgen.tech import LAYERS
 
 
@@ -46,7 +46,7 @@ def test_tie_has_a_contact_a_pitch():
 
 
 def test_library_cell_pcell_draws_the_generated_cell():
-    library = devices.register_library()
+    library = editor_library.register_library()
     layout = db.Layout()
     layout.dbu = 0.001
     placed = layout.create_cell("QapgCell", "flqgen", {"name": "flq_bufn_1"})

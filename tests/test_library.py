@@ -2,7 +2,7 @@ import pytest
 
 from conftest import ROOT
 
-from flqgen import library, qapg
+from flqgen import description, library, qapg
 from flqgen.tech import NMOS, PMOS
 
 
@@ -47,7 +47,7 @@ def test_frame_is_fourteen_devices():
 
 
 def test_unknown_cell_name():
-    with pytest.raises(qapg.DescriptionError, match="unknown cell flq_nokit_9.*flq_bufn_1"):
+    with pytest.raises(description.DescriptionError, match="unknown cell flq_nokit_9.*flq_bufn_1"):
         library.cell("flq_nokit_9")
 
 
@@ -57,45 +57,50 @@ def narrowed(width):
     return spec
 
 
-def test_device_narrower_than_the_kit_minimum():
-    with pytest.raises(qapg.DescriptionError, match="MN1 is 145 nm wide a finger, under the kit.s least width of 150 nm"):
-        qapg.check(narrowed(145))
+def test_device_narrower_than_a_contact_allows():
+    with pytest.raises(description.DescriptionError, match=r"MN1 is 295 nm wide a finger, under the least width of 300 nm .*\(Cnt.a \+ 2 Cnt.c\)"):
+        description.check(narrowed(295))
 
 
-def test_device_at_the_kit_minimum_passes_the_description_check():
-    qapg.check(narrowed(150))
+def test_device_at_the_kit_minimum_is_refused():
+    with pytest.raises(description.DescriptionError, match="MN1 is 150 nm wide a finger"):
+        description.check(narrowed(150))
+
+
+def test_device_at_the_least_drawn_width_passes_the_description_check():
+    description.check(narrowed(300))
 
 
 def test_device_shorter_than_the_kit_minimum():
     spec = library.cell("flq_bufn_1")
     spec.device("MT1").l = 120
-    with pytest.raises(qapg.DescriptionError, match="MT1 is 120 nm long"):
-        qapg.check(spec)
+    with pytest.raises(description.DescriptionError, match="MT1 is 120 nm long"):
+        description.check(spec)
 
 
 def test_device_left_out_of_the_columns():
     spec = library.cell("flq_bufn_1")
     spec.columns = [column for column in spec.columns if column != ("MT1", "MTB1")]
-    with pytest.raises(qapg.DescriptionError, match="leave out.*MT1"):
-        qapg.check(spec)
+    with pytest.raises(description.DescriptionError, match="leave out.*MT1"):
+        description.check(spec)
 
 
 def test_unknown_device_model():
     spec = library.cell("flq_bufn_1")
     spec.device("MT1").model = "sg13_nokit_nmos"
-    with pytest.raises(qapg.DescriptionError, match="unknown model sg13_nokit_nmos"):
-        qapg.check(spec)
+    with pytest.raises(description.DescriptionError, match="unknown model sg13_nokit_nmos"):
+        description.check(spec)
 
 
 def test_unknown_gate_type():
-    with pytest.raises(qapg.DescriptionError, match="unknown gate type X"):
-        qapg.frame("X", library.SIZES, library.BUFFER_TREE)
+    with pytest.raises(description.DescriptionError, match="unknown gate type X"):
+        description.frame("X", library.SIZES, library.BUFFER_TREE)
 
 
 def test_order_that_shares_no_diffusion():
     spec = library.cell("flq_bufn_1")
-    spec.columns = [("MNO1@Y", "MPO1@Y"), ("MT2@held_n", "MTB2@held_n")] + spec.columns[3:]
-    with pytest.raises(qapg.DescriptionError, match="share no diffusion net"):
+    spec.columns = [("MNO1@Y", "MPO1@Y"), ("MT2", "MTB2")] + spec.columns[3:]
+    with pytest.raises(description.DescriptionError, match="share no diffusion net"):
         qapg.place(spec)
 
 
@@ -104,19 +109,23 @@ def test_function_stated_apart_from_the_devices():
     assert spec.function == {"Y": "A", "Y_N": "!A"}
 
 
-def pending_keys():
-    keys = []
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.append(line.split()[0])
-    return keys
+def test_orientation_only_on_the_first_device_of_a_diffusion():
+    spec = library.cell("flq_bufn_1")
+    spec.columns = [("MT2", "MTB2@held_n") if column == ("MT2@held_n", "MTB2@held_n") else column for column in spec.columns]
+    spec.columns = [("MN1@eval_n", "MP1") if column == ("MN1", "MP1") else column for column in spec.columns]
+    with pytest.raises(qapg.DescriptionError, match="MN1@eval_n shares the diffusion of the device before it"):
+        qapg.place(spec)
 
 
-def test_every_planned_cell_and_block_stands_in_pending():
-    listed = {key.split(":")[2] for key in pending_keys() if key.split(":")[1] in ("cell", "block")}
-    assert set(library.PLANNED) == listed
+def test_and_tree_states_why_b_n_passes_on_its_own_gate():
+    spec = library.cell("flq_and2n_1")
+    assert spec.device("MN6").gate == spec.device("MN6").source == "B_N"
+    assert "MN6" in spec.tree_reason and "B_N" in spec.tree_reason
 
 
-def test_no_built_cell_stands_in_pending_as_unbuilt():
-    listed = {key.split(":")[2] for key in pending_keys() if key.split(":")[1] in ("cell", "block")}
-    assert not listed & set(library.names())
+@pytest.mark.parametrize("name, function", [
+    ("flq_xor2n_1", {"Y": "A ^ B", "Y_N": "!(A ^ B)"}),
+    ("flq_and2n_1", {"Y": "A & B", "Y_N": "!(A & B)"}),
+])
+def test_two_input_functions_stated_apart_from_the_trees(name, function):
+    assert library.cell(name).function == function

@@ -74,7 +74,7 @@ def test_flipped_tracks_never_meet():
     assert not {tp.flipped_track(k) for k in tp.STRAP_TRACKS.values()} & set(tp.STRAP_TRACKS.values())
 
 
-@pytest.mark.parametrize("name", ["flq_bufn_1", "flq_bufp_1"])
+@pytest.mark.parametrize("name", ["flq_bufn_1", "flq_bufp_1", "flq_xor2n_1", "flq_and2n_1"])
 def test_devices_on_their_halves(name):
     layout, cell, _ = built(name)
     gates = region(cell, "GatPoly") & region(cell, "Activ")

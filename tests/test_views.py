@@ -4,15 +4,15 @@ import re
 import pytest
 
 from conftest import ROOT, built
-from flqgen import library, qapg, views
+from flqgen import description, library, views
 from flqgen.tech import NMOS, PMOS
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def small_cell():
-    devices = [qapg.Device("MN", NMOS, "Y", "A", "VSS", "VSS", 450), qapg.Device("MP", PMOS, "Y", "A", "VDD", "VDD", 900, 150)]
-    return qapg.Cell(name="tst_inv_1", kind="N", ports=["A", "Y", "VDD", "VSS"], devices=devices, columns=[("MN", "MP")],
+    devices = [description.Device("MN", NMOS, "Y", "A", "VSS", "VSS", 450), description.Device("MP", PMOS, "Y", "A", "VDD", "VDD", 900, 150)]
+    return description.Cell(name="tst_inv_1", kind="N", ports=["A", "Y", "VDD", "VSS"], devices=devices, columns=[("MN", "MP")],
                      function={"Y": "!A"}, inputs=["A"], outputs=["Y"], nearest=["sg13g2_inv_1"])
 
 
@@ -23,20 +23,41 @@ def test_cdl_of_a_small_cell():
 def test_cdl_refuses_a_narrow_device():
     spec = small_cell()
     spec.devices[0].w = 100
-    with pytest.raises(qapg.DescriptionError, match="under the kit's least width"):
+    with pytest.raises(description.DescriptionError, match="under the least width of 300 nm"):
         views.cdl(spec)
 
 
 def test_cdl_refuses_a_port_that_reaches_nothing():
     spec = small_cell()
     spec.ports.append("B")
-    with pytest.raises(qapg.DescriptionError, match="port B reaches no device"):
+    with pytest.raises(description.DescriptionError, match="port B reaches no device"):
         views.cdl(spec)
 
 
-@pytest.mark.parametrize("name", ["flq_bufn_1", "flq_bufp_1"])
-def test_committed_cdl_matches_the_description(name):
-    assert (ROOT / "spice" / f"{name}.spice").read_text() == views.cdl(library.cell(name))
+@pytest.mark.parametrize("name", library.names())
+def test_committed_schematics_match_the_description(name):
+    spec = library.cell(name)
+    assert (ROOT / "cdl" / f"{name}.cdl").read_text() == views.cdl(spec)
+    assert (ROOT / "spice" / f"{name}.spice").read_text() == views.spice(spec)
+
+
+def test_spice_view_takes_x_devices_in_the_cdl_order():
+    spec = library.cell("flq_xor2n_1")
+    cdl = [line.split() for line in views.cdl(spec).splitlines() if line[:1] == "M"]
+    spice = [line.split() for line in views.spice(spec).splitlines() if line[:1] == "X"]
+    assert [fields[1:] for fields in cdl] == [fields[1:] for fields in spice]
+    assert [fields[0][1:] for fields in cdl] == [fields[0][1:] for fields in spice]
+
+
+@pytest.mark.parametrize("name, ports", [
+    ("flq_bufn_1", "Y Y_N A A_N PC PC_N VST VDD VSS"),
+    ("flq_xor2n_1", "Y Y_N A A_N B B_N PC PC_N VST VDD VSS"),
+    ("flq_tap_1", "PC PC_N VST VDD VSS"),
+])
+def test_ports_in_the_kit_order(name, ports):
+    spec = library.cell(name)
+    for text in (views.cdl(spec), views.spice(spec)):
+        assert f".SUBCKT {name} {ports}\n" in text
 
 
 def test_cdl_first_line_names_the_generator():
