@@ -22,16 +22,41 @@ PORT_MAP = {
     "pbar": "PC_N",
     "ina": "A",
     "inab": "A_N",
+    "inb": "B",
+    "inbb": "B_N",
     "static": "VST",
     "outa": "Y",
     "outbara": "Y_N",
     "vdd": "VDD",  # global in the thesis
     "gnd": "VSS",  # global in the thesis
 }
+THESIS_GLOBALS = ("vdd", "gnd")
 MODEL_MAP = {"nt_svt": "sg13_lv_nmos", "pt_svt": "sg13_lv_pmos"}
 
-CELLS = {"flq_bufn_1": "QAPGBUFn", "flq_bufp_1": "QAPGBUFp"}
-DRAFTS = {"flq_bufn_1": "draft_bufn.spice", "flq_bufp_1": "draft_bufp.spice"}
+CELLS = {
+    "flq_bufn_1": "QAPGBUFn",
+    "flq_bufp_1": "QAPGBUFp",
+    "flq_xor2n_1": "QAPGXOR2n",
+    "flq_and2n_1": "QAPGAND2n",
+}
+DEVICE_COUNTS = {"flq_bufn_1": 14, "flq_bufp_1": 14, "flq_xor2n_1": 18, "flq_and2n_1": 18}
+DRAFTS = {
+    "flq_bufn_1": "draft_bufn.spice",
+    "flq_bufp_1": "draft_bufp.spice",
+    "flq_xor2n_1": "draft_xor2n.cdl",
+    "flq_and2n_1": "draft_and2n.cdl",
+}
+VIEWS = {"cdl": "M", "spice": "X"}  # folder and suffix, device letter
+
+# INTERNAL NETS, thesis name to ours
+FRAME_NETS = {"B1": "boot1", "B2": "boot2", "out": "eval", "outbar": "eval_n", "outt": "held", "outbart": "held_n"}
+INTERNAL_NETS = {
+    "QAPGBUFn": FRAME_NETS,
+    "QAPGBUFp": FRAME_NETS,
+    "QAPGXOR2n": dict(FRAME_NETS, ab="tree", a="tree_n"),
+    "QAPGAND2n": {"B3": "boot1", "B4": "boot2", "out1": "eval", "outbar1": "eval_n", "outt": "held",
+                  "outbart": "held_n", "cb": "tree", "c": "tree_n"},
+}
 
 
 # EXPECTED DIFFERENCES
@@ -59,21 +84,31 @@ EXPECTED_BULK_DIFFERENCES = (
     ExpectedBulk("QAPGBUFn", ("xMP1", "xMP2"), "pc", "VDD", CROSS_COUPLED_PMOS),
     ExpectedBulk("QAPGBUFn", ("xMPO1", "xMPO2"), "static", "VDD", HOLDING_PMOS),
     ExpectedBulk("QAPGBUFp", ("xMPO1", "xMPO2"), "static", "VDD", HOLDING_PMOS),
+    ExpectedBulk("QAPGXOR2n", ("xMP1", "xMP2"), "pc", "VDD", CROSS_COUPLED_PMOS),
+    ExpectedBulk("QAPGXOR2n", ("xMPO1", "xMPO2"), "static", "VDD", HOLDING_PMOS),
+    ExpectedBulk("QAPGAND2n", ("xMP3", "xMP4"), "pc", "VDD", CROSS_COUPLED_PMOS),
+    ExpectedBulk("QAPGAND2n", ("xMPO1", "xMPO2"), "static", "VDD", HOLDING_PMOS),
 )
 
 
 # HELPERS
 def thesis_subckt(name):
-    return load_subcircuit(FIXTURES / f"{name}.sp", name, set(MODEL_MAP), numeric_parameters=False)
+    return load_subcircuit(FIXTURES / f"{name}.sp", name, set(MODEL_MAP), numeric_parameters=False,
+                           device_letters="x")
 
 
-def our_cell(path, cell):
-    return load_subcircuit(path, cell, set(MODEL_MAP.values()), numeric_parameters=True)
+def our_cell(path, cell, device_letters="M"):
+    return load_subcircuit(path, cell, set(MODEL_MAP.values()), numeric_parameters=True,
+                           device_letters=device_letters)
 
 
-def check_against_thesis(path, cell):
+def port_map_for(reference):
+    return {net: ours for net, ours in PORT_MAP.items() if net in reference.ports or net in THESIS_GLOBALS}
+
+
+def check_against_thesis(path, cell, device_letters="M", listed=EXPECTED_BULK_DIFFERENCES):
     reference = thesis_subckt(CELLS[cell])
-    comparison = compare(reference, our_cell(path, cell), PORT_MAP, MODEL_MAP)
+    comparison = compare(reference, our_cell(path, cell, device_letters), port_map_for(reference), MODEL_MAP)
 
     found = {
         (difference.reference_device, difference.reference_bulk, difference.candidate_bulk): difference
@@ -81,7 +116,7 @@ def check_against_thesis(path, cell):
     }
     expected = {
         (device, entry.thesis_bulk, entry.our_bulk): entry
-        for entry in EXPECTED_BULK_DIFFERENCES
+        for entry in listed
         if entry.thesis_subckt == reference.name
         for device in entry.thesis_devices
     }
@@ -95,6 +130,9 @@ def check_against_thesis(path, cell):
             f"(expected {difference.expected_bulk} in our names)")
     for key in sorted(expected.keys() - found.keys()):
         device, thesis_bulk, our_bulk = key
+        if device not in comparison.pairs:
+            problems.append(f"listed deviation names {device}, which {reference.name} does not have")
+            continue
         ours = comparison.pairs[device]
         problems.append(
             f"listed deviation absent: thesis {device} bulk {thesis_bulk} should be {our_bulk} "
@@ -116,21 +154,68 @@ def run_extractor(*arguments):
         capture_output=True, text=True, check=False)
 
 
+def unmatched(report):
+    thesis, ours, section = [], [], None
+    for line in report.splitlines():
+        if line.startswith("thesis devices without a counterpart"):
+            section = thesis
+        elif line.startswith("our devices without a counterpart"):
+            section = ours
+        elif line.startswith("  ") and section is not None:
+            section.append(line.split()[0].rstrip(":"))
+    return thesis, ours
+
+
+def planted(tmp_path, cell, replacements):
+    text = (CASES / DRAFTS[cell]).read_text()
+    for old, new in replacements:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / f"{cell}{Path(DRAFTS[cell]).suffix}"
+    path.write_text(text)
+    return path
+
+
 # GENERATED SCHEMATICS
+@pytest.mark.parametrize("view", sorted(VIEWS))
 @pytest.mark.parametrize("cell", sorted(CELLS))
-def test_generated_schematic_matches_thesis(cell):
-    path = REPOSITORY / "spice" / f"{cell}.spice"
+def test_generated_schematic_matches_thesis(cell, view):
+    path = REPOSITORY / view / f"{cell}.{view}"
     if not path.is_file():
-        pytest.fail(f"spice/{cell}.spice is missing, so there is no schematic to compare with "
+        pytest.fail(f"{view}/{cell}.{view} is missing, so there is no schematic to compare with "
                     f"{CELLS[cell]} of the thesis. The generator writes it.")
-    check_against_thesis(path, cell)
+    comparison = check_against_thesis(path, cell, VIEWS[view])
+
+    assert len(comparison.pairs) == DEVICE_COUNTS[cell]
+    assert comparison.net_map == INTERNAL_NETS[CELLS[cell]]
+
+
+@pytest.mark.parametrize("view, old, new, complaint", [
+    ("cdl", "MB1 boot1", "XB1 boot1", "device XB1 in a netlist of M lines"),
+    ("spice", "XB1 boot1", "MB1 boot1", "device MB1 in a netlist of X lines"),
+])
+def test_view_with_the_other_device_letter_is_rejected(tmp_path, view, old, new, complaint):
+    text = (REPOSITORY / view / f"flq_xor2n_1.{view}").read_text()
+    assert old in text
+    path = tmp_path / f"flq_xor2n_1.{view}"
+    path.write_text(text.replace(old, new))
+
+    with pytest.raises(NetlistError, match=complaint):
+        check_against_thesis(path, "flq_xor2n_1", VIEWS[view])
+
+
+def test_buffer_against_a_two_input_gate_reports_the_b_ports():
+    reference = thesis_subckt("QAPGXOR2n")
+    with pytest.raises(TopologyMismatch, match="missing B, B_N, extra none"):
+        compare(reference, our_cell(CASES / DRAFTS["flq_bufn_1"], "flq_bufn_1"), port_map_for(reference), MODEL_MAP)
 
 
 # DRAFTS AND PLANTED CHANGES
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_draft_matches_thesis(cell):
     comparison = check_against_thesis(CASES / DRAFTS[cell], cell)
-    assert len(comparison.pairs) == 14
+    assert len(comparison.pairs) == DEVICE_COUNTS[cell]
+    assert comparison.net_map == INTERNAL_NETS[CELLS[cell]]
 
 
 def test_transmission_gate_on_pc_is_reported():
@@ -184,6 +269,14 @@ def test_other_bulk_difference_fails(tmp_path, old, new, complaint):
         check_against_thesis(path, "flq_bufn_1")
 
 
+def test_listed_deviation_on_a_device_the_thesis_lacks_fails():
+    listed = EXPECTED_BULK_DIFFERENCES + (
+        ExpectedBulk("QAPGAND2n", ("xMP1",), "pc", "VDD", CROSS_COUPLED_PMOS),)
+
+    with pytest.raises(AssertionError, match="listed deviation names xMP1, which QAPGAND2n does not have"):
+        check_against_thesis(CASES / DRAFTS["flq_and2n_1"], "flq_and2n_1", listed=listed)
+
+
 def test_parameters_in_any_order(tmp_path):
     text = (CASES / "draft_bufn.spice").read_text()
     text = text.replace("w=0.30u l=0.13u ng=1 m=1", "m=1 ng = 1 l=0.13u\n+ w=0.30u")
@@ -191,6 +284,71 @@ def test_parameters_in_any_order(tmp_path):
     path.write_text(text)
 
     check_against_thesis(path, "flq_bufn_1")
+
+
+# Each XNOR variant is the thesis tree hung under the other evaluated node, so
+# the largest partial match leaves out the isolation devices, not the tree.
+@pytest.mark.parametrize("replacements", [
+    [("MN3 tree B_N A", "MN3 tree B A"), ("MN4 tree B A_N", "MN4 tree B_N A_N"),
+     ("MN5 tree_n B A", "MN5 tree_n B_N A"), ("MN6 tree_n B_N A_N", "MN6 tree_n B A_N")],
+    [("MN3 tree B_N A ", "MN3 tree B_N A_N "), ("MN4 tree B A_N", "MN4 tree B A"),
+     ("MN5 tree_n B A ", "MN5 tree_n B A_N "), ("MN6 tree_n B_N A_N", "MN6 tree_n B_N A")],
+    [("MN1 eval_n PC tree_n", "MN1 eval_n PC tree"), ("MN2 eval PC tree", "MN2 eval PC tree_n")],
+], ids=["b_and_b_n_swapped", "a_and_a_n_swapped", "isolation_swapped"])
+def test_xnor_in_the_xor_cell_is_reported(tmp_path, replacements):
+    path = planted(tmp_path, "flq_xor2n_1", replacements)
+
+    with pytest.raises(TopologyMismatch) as failure:
+        check_against_thesis(path, "flq_xor2n_1")
+
+    assert unmatched(str(failure.value)) == (["xMN1", "xMN2"], ["MN1", "MN2"])
+
+
+@pytest.mark.parametrize("cell, replacements, thesis, ours", [
+    ("flq_xor2n_1", [("MN5 tree_n B A VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n", "")], ["xMN17"], []),
+    ("flq_and2n_1", [("MN3 tree B A VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n", "")], ["xMN18"], []),
+    ("flq_and2n_1", [("MN6 tree_n B_N B_N", "MN6 tree_n B_N A_N")], ["xMN16"], ["MN6"]),
+    ("flq_and2n_1", [("MN3 tree B A", "MN3 tree B B"), ("MN4 tree B_N B", "MN4 tree B_N A"),
+                     ("MN5 tree_n B A_N", "MN5 tree_n B B_N"), ("MN6 tree_n B_N B_N", "MN6 tree_n B_N A_N")],
+     ["xMN15", "xMN16", "xMN17", "xMN18"], ["MN3", "MN4", "MN5", "MN6"]),
+], ids=["xor_tree_device_dropped", "and_tree_device_dropped", "and_mn6_from_a_n", "or_tree_in_and"])
+def test_tree_change_is_reported(tmp_path, cell, replacements, thesis, ours):
+    path = planted(tmp_path, cell, replacements)
+
+    with pytest.raises(TopologyMismatch) as failure:
+        check_against_thesis(path, cell)
+
+    assert unmatched(str(failure.value)) == (thesis, ours)
+
+
+def test_tree_nets_renamed_and_devices_reordered(tmp_path):
+    text = (CASES / DRAFTS["flq_xor2n_1"]).read_text()
+    text = text.replace(" tree_n ", " left ").replace(" tree ", " right ")
+    lines = text.splitlines()
+    devices = [line for line in lines if line.startswith("M")]
+    others = [line for line in lines if not line.startswith("M")]
+    path = tmp_path / "flq_xor2n_1.cdl"
+    path.write_text("\n".join([*others[:-1], *reversed(devices), others[-1]]) + "\n")
+
+    comparison = check_against_thesis(path, "flq_xor2n_1")
+
+    assert comparison.net_map["ab"] == "right"
+    assert comparison.net_map["a"] == "left"
+
+
+@pytest.mark.parametrize("cell, old, new, complaint", [
+    ("flq_xor2n_1", "MP1 eval_n boot1 PC VDD", "MP1 eval_n boot1 PC PC", "listed deviation absent: thesis xMP1"),
+    ("flq_and2n_1", "MP2 eval boot2 PC VDD", "MP2 eval boot2 PC PC", "listed deviation absent: thesis xMP4"),
+    ("flq_and2n_1", "MPO2 Y_N held VST VDD", "MPO2 Y_N held VST VST", "listed deviation absent: thesis xMPO2"),
+    ("flq_xor2n_1", "MN3 tree B_N A VSS", "MN3 tree B_N A VDD", "unexpected bulk: MN3 has VDD"),
+    ("flq_and2n_1", "MN6 tree_n B_N B_N VSS", "MN6 tree_n B_N B_N B_N", "unexpected bulk: MN6 has B_N"),
+], ids=["xor_cross_coupled_bulk_as_thesis", "and_cross_coupled_bulk_as_thesis", "and_holding_bulk_as_thesis",
+        "xor_tree_bulk_on_vdd", "and_tree_bulk_on_b_n"])
+def test_gate_bulk_difference_fails(tmp_path, cell, old, new, complaint):
+    path = planted(tmp_path, cell, [(old, new)])
+
+    with pytest.raises(AssertionError, match=complaint):
+        check_against_thesis(path, cell)
 
 
 # GARBLED AND MISSING INPUT
@@ -244,12 +402,28 @@ def thesis_text(title, blocks):
     ])
 
 
-def fixture_blocks():
-    return [
-        line
-        for name in ("QAPGBUFp", "QAPGBUFn")
-        for line in (FIXTURES / f"{name}.sp").read_text().splitlines()[1:]
-    ]
+# The thesis text breaks QAPGAND2n after xMBN3 with this page break.
+THESIS_ORDER = ("QAPGXOR2n", "QAPGAND2n", "QAPGBUFp", "QAPGBUFn")
+PAGE_BREAK = ["```", "", "```", ""]
+THESIS_PAGE_BREAKS = {("QAPGAND2n", "xMBN3"): PAGE_BREAK}
+
+
+def fixture_lines(name):
+    return [line for line in (FIXTURES / f"{name}.sp").read_text().splitlines() if not line.startswith("*")]
+
+
+def fixture_blocks(page_breaks=None):
+    page_breaks = THESIS_PAGE_BREAKS if page_breaks is None else page_breaks
+    blocks = []
+    for name in THESIS_ORDER:
+        for line in fixture_lines(name):
+            blocks.append(line)
+            blocks.extend(page_breaks.get((name, line.split()[0]), []))
+    return blocks
+
+
+def written_fixtures(folder):
+    return sorted(path.name for path in folder.glob("*.sp"))
 
 
 def test_extractor_reproduces_fixtures(tmp_path):
@@ -259,8 +433,34 @@ def test_extractor_reproduces_fixtures(tmp_path):
     result = run_extractor(thesis, tmp_path)
 
     assert result.returncode == 0, result.stderr
+    assert written_fixtures(tmp_path) == sorted(f"{name}.sp" for name in CELLS.values())
     for name in CELLS.values():
         assert (tmp_path / f"{name}.sp").read_text() == (FIXTURES / f"{name}.sp").read_text()
+
+
+def test_fixture_header_names_the_dropped_page_break():
+    header = load_extractor().HEADER
+    for name in CELLS.values():
+        comments = [line for line in (FIXTURES / f"{name}.sp").read_text().splitlines() if line.startswith("*")]
+        assert comments[0] == header
+        if name == "QAPGAND2n":
+            assert comments[1:] == [
+                "* The page break after xMBN3 in the thesis text is dropped from this copy. It was left by the "
+                "conversion to text, which closed and reopened the code block at the end of a page."]
+        else:
+            assert comments[1:] == []
+
+
+def test_extractor_copies_and_block_without_page_break(tmp_path):
+    thesis = tmp_path / "thesis.txt"
+    thesis.write_text(thesis_text(load_extractor().TITLE, fixture_blocks(page_breaks={})))
+
+    result = run_extractor(thesis, tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    copy = (tmp_path / "QAPGAND2n.sp").read_text().splitlines()
+    assert copy[0] == load_extractor().HEADER
+    assert copy[1:] == fixture_lines("QAPGAND2n")
 
 
 @pytest.mark.parametrize("change, complaint", [
@@ -288,3 +488,29 @@ def test_extractor_rejects_garbled_thesis(tmp_path, change, complaint):
     assert result.returncode != 0
     assert complaint in result.stderr
     assert not (tmp_path / "QAPGBUFn.sp").exists()
+    assert written_fixtures(tmp_path) == []
+
+
+# fence: which code fence of the block is refused, counting from 0
+@pytest.mark.parametrize("name, page_breaks, fence", [
+    ("QAPGAND2n", {("QAPGAND2n", "xMBN4"): PAGE_BREAK}, 0),
+    ("QAPGAND2n", {("QAPGAND2n", "xMBN3"): PAGE_BREAK, ("QAPGAND2n", "xMP3"): PAGE_BREAK}, 2),
+    ("QAPGAND2n", {("QAPGAND2n", "xMBN3"): PAGE_BREAK + PAGE_BREAK}, 2),
+    ("QAPGAND2n", {("QAPGAND2n", "xMBN3"): ["```", "", "```"]}, 0),
+    ("QAPGAND2n", {("QAPGAND2n", "xMBN3"): ["```", "80", "```", ""]}, 0),
+    ("QAPGXOR2n", {("QAPGAND2n", "xMBN3"): PAGE_BREAK, ("QAPGXOR2n", "xMBN1"): PAGE_BREAK}, 0),
+    ("QAPGBUFp", {("QAPGAND2n", "xMBN3"): PAGE_BREAK, ("QAPGBUFp", "xMBP1"): PAGE_BREAK}, 0),
+], ids=["and_one_line_later", "and_second_break", "and_break_twice", "and_without_last_blank",
+        "and_with_page_number", "xor", "bufp"])
+def test_extractor_refuses_other_page_breaks(tmp_path, name, page_breaks, fence):
+    lines = thesis_text(load_extractor().TITLE, fixture_blocks(page_breaks)).splitlines()
+    opening = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    refused = [index for index in range(opening, len(lines)) if lines[index] == "```"][fence] + 1
+    thesis = tmp_path / "thesis.txt"
+    thesis.write_text("\n".join(lines) + "\n")
+
+    result = run_extractor(thesis, tmp_path)
+
+    assert result.returncode != 0
+    assert f"line {refused} inside .subckt {name} is not a device line" in result.stderr
+    assert written_fixtures(tmp_path) == []

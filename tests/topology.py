@@ -111,7 +111,7 @@ def parse_device(number, line, origin, models, numeric):
     return Device(tokens[0], *nets, model, parameters, number)
 
 
-def parse_netlist(text, origin, models, numeric_parameters):
+def parse_netlist(text, origin, models, numeric_parameters, device_letters="mx"):
     subcircuits = {}
     current = None
     seen_devices = set()
@@ -149,6 +149,9 @@ def parse_netlist(text, origin, models, numeric_parameters):
         elif keyword[0] in "mx":
             if current is None:
                 raise NetlistError(f"{where}: device {tokens[0]} outside any .subckt")
+            if keyword[0] not in device_letters.lower():
+                raise NetlistError(
+                    f"{where}: device {tokens[0]} in a netlist of {' or '.join(device_letters.upper())} lines")
             device = parse_device(number, line, origin, models, numeric_parameters)
             if device.name.lower() in seen_devices:
                 raise NetlistError(f"{where}: device {device.name} defined twice")
@@ -165,7 +168,7 @@ def parse_netlist(text, origin, models, numeric_parameters):
     return subcircuits
 
 
-def load_subcircuit(path, name, models, numeric_parameters):
+def load_subcircuit(path, name, models, numeric_parameters, device_letters="mx"):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: netlist not found")
@@ -174,7 +177,7 @@ def load_subcircuit(path, name, models, numeric_parameters):
     except UnicodeDecodeError as error:
         raise NetlistError(f"{path}: not UTF-8 text ({error})") from None
 
-    subcircuits = parse_netlist(text, path.name, models, numeric_parameters)
+    subcircuits = parse_netlist(text, path.name, models, numeric_parameters, device_letters)
     if name not in subcircuits:
         raise NetlistError(f"{path}: no .subckt {name} (found {', '.join(subcircuits)})")
     return subcircuits[name]

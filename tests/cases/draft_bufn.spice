@@ -1,4 +1,4 @@
-* Draft schematic of flq_bufn_1, test input until the generator writes spice/flq_bufn_1.spice
+* Draft schematic of flq_bufn_1 with M devices and the first port order, a test input of the topology comparison
 .SUBCKT flq_bufn_1 A A_N PC PC_N VST Y Y_N VDD VSS
 *.PININFO A:I A_N:I PC:I PC_N:I VST:B Y:O Y_N:O VDD:B VSS:B
 MB1 boot1 PC eval VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1

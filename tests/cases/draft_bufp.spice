@@ -1,4 +1,4 @@
-* Draft schematic of flq_bufp_1, test input until the generator writes spice/flq_bufp_1.spice
+* Draft schematic of flq_bufp_1 with M devices and the first port order, a test input of the topology comparison
 .SUBCKT flq_bufp_1 A A_N PC PC_N VST Y Y_N VDD VSS
 *.PININFO A:I A_N:I PC:I PC_N:I VST:B Y:O Y_N:O VDD:B VSS:B
 MB1 boot1 PC eval VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
