@@ -34,9 +34,9 @@ flq_tap_1 is two sites wide. A one-site tap would leave strap pieces of 0.096 um
 | nmos | bottom at y = 0.48 (pSD.j from the substrate tie's pSD) | one column at every source and drain | 0.13 |
 | pmos | top at y = 3.30 (pSD.i inside the pmos pSD) | one column at every source and drain | 0.13 |
 
-A row holds one finger width. The nmos fingers are 0.30 um wide, and the pmos fingers are 0.56 um, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. A wider device is drawn as fingers of the row width (MP1 and MP2 of flq_bufp_1 are two 0.30 um fingers each). Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
+A row holds one finger width. The nmos row is 0.30 um wide, which is also the narrowest device the description accepts (Cnt.a + 2 Cnt.c, a source or drain contact with its enclosure on both sides). The kit's own least diffusion width (Act.a, 0.15 um) holds no contact, so the description refuses anything under 0.30 um. The pmos row is 0.56 um wide, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. A wider device is drawn as fingers of the row width (MP1 and MP2 of flq_bufp_1 are two 0.30 um fingers each). Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
 
-The gates of one row that sit on PC are joined by a poly bar just outside the diffusion (below the pmos row in a P-type cell, above the nmos row in an N-type cell), and one riser device, with no device above or below it, carries the bar into the channel.
+The PC gates of one row are joined by a poly bar just outside the diffusion (above the nmos row in an N-type cell, below the pmos row in a P-type cell), and a riser device carries the bar into the channel. Adding a cell below says which gates the bar joins.
 
 ## Routing
 
@@ -58,4 +58,22 @@ The in-cell router (flqgen/route.py) connects the devices through a channel betw
 
 Trunks are 0.21 um wide, so that Via1 has its 0.01 um enclosure on both sides. A net takes one track. A gate contact sits on its trunk, and a source or drain reaches its trunk through a Metal2 branch. The router finds the tracks by search, with three orders kept: where a pmos and an nmos source or drain share a column, the upper net's trunk lies above the lower one's; two gate pieces of one column lie two tracks apart; a gate beside the PC bar keeps 0.18 um from it. Each source or drain of PC, PC_N or VST drops on Metal2 straight to its strap, and a trunk of PC or PC_N meets its strap through a Via1 and Via2 stack where Metal2 is free.
 
-The signal pins A and A_N are the Metal1 pad of their source or drain, stretched towards the channel. Y and Y_N are the two Metal1 pads of the holding inverter's drains, joined by a Metal2 column that the LEF pin includes.
+Y and Y_N are the two Metal1 pads of the holding inverter's drains, joined by a Metal2 column that the LEF pin includes. An input is either its own trunk or the pad of its one source or drain, as Adding a cell below states.
+
+## Adding a cell
+
+A cell is described in flqgen/library.py: its ports in the kit's order, its devices (the frame of flqgen/description.py around a pass-gate tree), its function stated apart from the devices, its nearest kit cells, and a column order. The column order fixes the layout, and flqgen/qapg.py places and routes the cell from it.
+
+The column order is a list read from left to right:
+
+- A column is a pair (nmos device, pmos device), which share one gate x. None leaves a row empty in that column, which also ends that row's diffusion there.
+- A string of bars is a diffusion break, one gate pitch a bar ("|" or "||").
+- Neighbouring devices of a row share a diffusion, so they must meet on a common net. The generator turns each device to make them meet and refuses an order in which they can't.
+- "@net" on the first device of a shared diffusion names the net on its left side (for example "MNO1@Y"), where the orientation would otherwise be guessed. The generator refuses it on any other device of the diffusion.
+- A device with fingers is listed once a finger (MP1 twice in flq_bufp_1).
+
+The riser is one PC gate of the bar row (nmos in an N-type cell, pmos in a P-type cell) with no device in the other row of its column. It carries the poly bar up to the PC trunk. The bar joins only the unbroken run of PC gates around the riser in that row, which a gate on another net ends and a diffusion break does not. A PC gate outside that run takes a gate contact of its own on the PC trunk.
+
+An input gets a Metal1 trunk in the channel when it is a gate only (B and B_N of flq_xor2n_1), or when it reaches more than one source or drain, and the trunk is its pin. Neighbouring devices of a shared diffusion meet on one source or drain, which counts once. An input at exactly one source or drain has no trunk, and its pin is that terminal's pad, stretched towards the channel. A net with no gate at exactly two sources or drains, one above the other in one column, is joined by a Metal2 column instead (Y and Y_N).
+
+The column orders of flq_xor2n_1 and flq_and2n_1 were found by a simulated-annealing search over column orders, which swaps, moves and reverses columns, inserts and removes empty ones, and keeps the narrowest order that the in-cell router completes. The search script is not part of the project, because its only product is the column order that the description records. flq_xor2n_1 routes in 20 sites with its four tree devices in one diffusion (tree, A_N, tree_n, A, tree) beside MN2. The AND tree has no such ring, and no order under 22 sites was found.
