@@ -1,15 +1,17 @@
 from .description import Cell, DescriptionError, Size, frame, ports_in_kit_order
 
-# DEVICE SIZES (nm), from the pre-layout chain at ff with 5 ns PC edges (doc/studies/prelayout_sizing.md)
+# DEVICE SIZES (nm), from the pre-layout sizing study at ff with 5 ns PC edges
 SIZES = {
     "boot": Size(300, 130, "passes the evaluated node to the gate of the pair; narrower lowers the held level on a 5 ns edge"),
     "pair": Size(560, 130, "charges the evaluated node from PC; the widest pmos of the row, and the pair sets the race margin"),
-    "isolation": Size(300, 130, "isolation; a wider device lets a racing input through on a 5 ns edge"),
+    "isolation": Size(300, 130, "isolation; a wider device lets a racing input through on a 5 ns edge (two fingers raise "
+                                "the held low of flq_xor2n_1 at ff from 0.57% to 17.2% of VST)"),
     "pass": Size(300, 130, "transmission gate on PC"),
     "pass_off": Size(560, 130, "transmission gate on PC_N, at the pmos row width"),
     "hold_p": Size(560, 130, "holding inverter pull-up from VST, at the pmos row width"),
     "hold_n": Size(300, 130, "holding inverter pull-down"),
-    "tree": Size(300, 130, "pass-gate tree, at the nmos row width"),
+    "tree": Size(300, 130, "pass-gate tree at the nmos row width; two fingers gain under 0.001 points of swing at ss "
+                           "and raise the held low at ff with 5 ns edges from 0.57% to 0.69%"),
 }
 
 # A P-type gate swaps the frame's types, so each role takes the width of its new type.

@@ -8,35 +8,43 @@ from conftest import ROOT
 CORE = ROOT / "benches" / "prelayout" / "chain_core.inc"
 STAGES = ("bufp1", "bufn1", "bufp2", "bufn2")
 
-# Ideal latches stand in for the cells: each stage's evaluated nodes sit at a fixed share of the PC peak.
+# Ideal latches stand in for the cells: each stage's evaluated nodes sit at a fixed share of the PC peak, and its
+# outputs at fixed high and low levels, whatever the levels of its inputs.
 STUB = """
-.subckt stub_{stage} A A_N PC PC_N VST Y Y_N VDD VSS
+.subckt stub_{stage} Y Y_N A A_N PC PC_N VST VDD VSS
 S1 A h {control} 0 latch
 S2 A_N h_n {control} 0 latch
 C1 h 0 10f
 C2 h_n 0 10f
-E1 Y 0 {output} 0 1
-E2 Y_N 0 {output_n} 0 1
+B1 Y 0 V={{vpk}}/100*({low} + ({high} - {low})*logic(v({output})))
+B2 Y_N 0 V={{vpk}}/100*({low} + ({high} - {low})*logic(v({output_n})))
 Veval eval 0 {{{level}*vpk/100}}
 Veval_n eval_n 0 {{{level}*vpk/100}}
 .ends
 """
 
 
-def run_chain(tmp_path, levels, inverted=()):
+def figure(value):
+    return int(value[2:], 2) if value.startswith("0b") else float(value)
+
+
+def run_chain(tmp_path, levels, inverted=(), outputs=None):
+    outputs = {stage: (100, 0) for stage in STAGES} | (outputs or {})
     core = CORE.read_text()
     for stage in STAGES:
         core, found = re.subn(rf"^(X{stage} .*) flq_buf[np]_1$", rf"\1 stub_{stage}", core, flags=re.M)
         assert found == 1, f"the chain has no instance X{stage}"
     (tmp_path / "chain_core.inc").write_text(core)
     stubs = "".join(STUB.format(stage=stage, control="PC" if "bufn" in stage else "PC_N", level=levels[stage],
-                                output="h_n" if stage in inverted else "h", output_n="h" if stage in inverted else "h_n")
+                                output="h_n" if stage in inverted else "h", output_n="h" if stage in inverted else "h_n",
+                                high=outputs[stage][0], low=outputs[stage][1])
                     for stage in STAGES)
     (tmp_path / "deck.sp").write_text("chain with ideal latches\n.param vpk=1.2 tq=2.5n pcn_delay=0\n"
+                                      ".func logic(x) {0.5*(1 + tanh((x - vpk/2)/0.02))}\n"
                                       ".model latch sw vt={vpk/2} vh=0.01 ron=10 roff=1e12\n" + stubs + ".include chain_core.inc\n.end\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return {name: figure(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
 
 
 @pytest.mark.parametrize("first, second", [(95, 92), (92, 95)])
@@ -55,3 +63,19 @@ def test_worst_p_stage_is_the_higher(tmp_path, first, second):
 def test_a_wrong_stage_counts_errors(tmp_path):
     figures = run_chain(tmp_path, {"bufp1": 3, "bufn1": 95, "bufp2": 3, "bufn2": 95}, inverted=("bufn2",))
     assert figures["word_errors"] > 0
+
+
+def test_words_are_printed_exactly(tmp_path):
+    figures = run_chain(tmp_path, {"bufp1": 3, "bufn1": 95, "bufp2": 3, "bufn2": 95})
+    assert figures["word_in"] == 214257
+    assert all(figures[f"word_out_{stage}"] == 214257 for stage in STAGES)
+
+
+@pytest.mark.parametrize("first, second", [(97, 89), (89, 97)])
+def test_worst_held_levels_over_the_stages(tmp_path, first, second):
+    figures = run_chain(tmp_path, {"bufp1": 3, "bufn1": 95, "bufp2": 3, "bufn2": 95},
+                        outputs={"bufn1": (first, 100 - first), "bufp2": (second, 100 - second)})
+    assert figures["out_high_min_pct"] == pytest.approx(89, abs=0.01)
+    assert figures["out_low_max_pct"] == pytest.approx(11, abs=0.01)
+    assert figures["out_high_min_bufn1_pct"] == pytest.approx(first, abs=0.01)
+    assert figures["word_errors"] == 0

@@ -24,7 +24,7 @@ The cells, rows and faults of the specification that are not built yet are liste
 |---|---|
 | doc/cell_template.md | the row template, straps, device rows, in-cell routing and how a cell is added |
 | doc/design_review.rst | the project's review table, with what covers each finding |
-| doc/studies/prelayout_sizing.md | pre-layout sizing of the buffers and the race at the longest PC edge |
+| doc/studies/prelayout_sizing.md | pre-layout sizing of the buffers and the two-input gates, and the race at the longest PC edge |
 
 ## Views
 

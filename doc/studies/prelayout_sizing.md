@@ -1,20 +1,27 @@
-# Pre-layout sizing of flq_bufn_1 and flq_bufp_1
+# Pre-layout sizing of the first cells
 
-We size the buffer pair on a pre-layout P-N-P-N chain (flq_bufp_1, flq_bufn_1, flq_bufp_1, flq_bufn_1) with 2 fF on every output. The first stage is driven by dual-rail ideal sources that step through a 20-bit PRBS7 word (214257, LSB first), one bit a PC cycle, changing in the middle of the high quarter while the first P stage holds. The word is read at every stage output late in its hold quarter. In every evaluation the deck also records the evaluated node that should rise (N-type, maximum over the rise and high quarters) or fall (P-type, minimum over the fall and low quarters), as a percentage of the PC peak. The held outputs are read against VST at the same instants.
+We size the first QAPG cells on pre-layout chains that pass pseudo-random words at the kit's three corners, with the nominal 100 MHz trapezoid and with the longest specified PC edge. The buffers come first, because the two-input gates are measured between flq_bufp_1 stages of the sizes chosen for them.
 
-The decks include the cell schematics from spice/ (generator output, nmos 0.30/0.13 um, pmos 0.56/0.13 um). The runner copies them into each run folder with the M lines turned into X lines, because the kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits and ngspice cannot read a CDL M line that names one.
+The decks include the cell schematics of spice/ as the generator writes them (nmos 0.30/0.13 um, pmos 0.56/0.13 um). Their devices are X lines, because the kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits, and their ports are in the kit's order (outputs, data inputs, PC, PC_N, VST, VDD, VSS). The runner copies them into each run folder unchanged, apart from any width override, and refuses a schematic that still holds M lines.
 
 | file in benches/prelayout | contents |
 |---|---|
-| bufn_bufp_chain.sp | chain at the nominal 100 MHz trapezoid, equal quarters of 2.5 ns, PC_N the exact complement |
+| bufn_bufp_chain.sp | buffer chain at the nominal 100 MHz trapezoid, equal quarters of 2.5 ns, PC_N the exact complement |
 | bufn_bufp_chain_5ns.sp | the same chain with 5 ns PC edges (50 MHz) and PC_N 0.3 ns late |
-| chain_core.inc | sources, chain, loads and the measurements shared by both decks |
-| run_prelayout.py | runs the decks at the corners, at most four ngspice processes of one thread each, and prints a table |
-| sizing_sweep.py | the chain with one device pair of one cell changed to minimum or double width |
+| chain_core.inc | sources, chain, loads and the measurements shared by both buffer decks |
+| xor2n_chain.sp, and2n_chain.sp | gate chain of flq_xor2n_1 or flq_and2n_1 at the nominal 100 MHz trapezoid |
+| xor2n_chain_5ns.sp, and2n_chain_5ns.sp | the same gate chains with 5 ns PC edges (50 MHz) and PC_N 0.3 ns late |
+| gate_core.inc | sources, P stages, loads and the measurements shared by the four gate decks |
+| run_prelayout.py | runs the decks at the corners, at most three ngspice processes of one thread each, and prints a table |
+| sizing_sweep.py | a deck with one device group of one cell changed to minimum or double width, in whole fingers |
 
-## Results at the generator's sizes
+## flq_bufn_1 and flq_bufp_1
 
-Produced by `python3 benches/prelayout/run_prelayout.py --work build/prelayout` on the schematics that the generator writes, with MP1 and MP2 of flq_bufp_1 as two 0.30 um fingers (w = 0.60 um, ng = 2). Each run takes about 14 s at 100 MHz and 25 s at 50 MHz on one core.
+We size the buffer pair on a pre-layout P-N-P-N chain (flq_bufp_1, flq_bufn_1, flq_bufp_1, flq_bufn_1) with 2 fF on every output. The first stage is driven by dual-rail ideal sources that step through a 20-bit PRBS7 word (214257, LSB first), one bit a PC cycle, changing in the middle of the high quarter while the first P stage holds. The word is read at every stage output late in its hold quarter. In every evaluation the deck also records the evaluated node that should rise (N-type, maximum over the rise and high quarters) or fall (P-type, minimum over the fall and low quarters), as a percentage of the PC peak. The held outputs are read against VST at the same instants.
+
+### Results at the generator's sizes
+
+Produced by `python3 benches/prelayout/run_prelayout.py --work build/prelayout` on the schematics that the generator writes, with MP1 and MP2 of flq_bufp_1 as two 0.30 um fingers (w = 0.60 um, ng = 2). Each run takes about 14 s at 100 MHz and 25 s at 50 MHz on one core. The same command on the split views of spice/ (X lines, kit port order, `--work build/prelayout_buffers`) gave every figure of the table again to the printed digit, because the devices are the same. Those runs took 46 to 71 s on a machine shared with other jobs.
 
 | corner | deck | word out (errors) | swing_bufn_pct | swing_bufp_pct | lowest held high, % of VST | highest held low, % of VST |
 |---|---|---|---|---|---|---|
@@ -29,7 +36,7 @@ A hand estimate agrees at tt. Once eval_n has fallen, boot2 follows it through M
 
 tests/test_prelayout_chain.py runs the measurement code of chain_core.inc on ideal latches with chosen evaluated-node levels, in both orders of the stages, and tests/test_prelayout_bench.py tests the runner's limits on printed figures.
 
-## Race at the longest edge
+### Race at the longest edge
 
 With one 0.30 um nmos in each of MP1 and MP2 of flq_bufp_1 (the first sizes, nmos 0.30 um and pmos 0.56 um throughout), the word passes with 5 ns edges and PC_N 0.3 ns late at ff, but the held high output of the second flq_bufp_1 sags to 78.7% of VST. This happens only when the bit changes. The upstream flq_bufn_1 opens while PC is still near mid-rail, and its output moves before the P stage has closed. The new data then pulls up the low evaluated node of the P stage through its isolation pmos (MN1, MN2), which still conducts, and the transmission gate passes part of that step to the holding node. The first flq_bufp_1 does not sag (99.4%), because its inputs only change in the middle of the high quarter.
 
@@ -43,7 +50,7 @@ An edge sweep shows how little margin this leaves (`run_prelayout.py --decks cha
 | 7 ns | 5 of 20 bits wrong at the second bufp, swing_bufn_pct 87.6 | word correct, held high 94.4%, low 9.4% |
 | 7.5 ns | 4 of 20 bits wrong at the last stage, swing_bufn_pct 83.7 | word correct, held high 92.1%, low 15.9% |
 
-At 5 ns a held output already sits a quarter of the way to the inverter threshold, and the chain fails 20% beyond the specified edge, before mismatch and parasitics are added. The width sweep at ff with 5 ns edges (`sizing_sweep.py --deck chain_5ns --corner ff`) shows that the cross-coupled pairs of both cells and the isolation devices set the margin. A stronger pair holds the evaluated nodes against the racing input, and a wider isolation device lets more of it in.
+At 5 ns a held output already sits a quarter of the way to the inverter threshold, and the chain fails 20% beyond the specified edge, before mismatch and parasitics are added. The width sweep at ff with 5 ns edges (`sizing_sweep.py --deck chain_5ns --corner ff`, in its first form, whose minimum was 0.15 um) shows that the cross-coupled pairs of both cells and the isolation devices set the margin. A stronger pair holds the evaluated nodes against the racing input, and a wider isolation device lets more of it in.
 
 Lowest held high output, % of VST, at ff with 5 ns edges, one pair changed at a time from the first sizes (78.7%):
 
@@ -59,7 +66,7 @@ Lowest held high output, % of VST, at ff with 5 ns edges, one pair changed at a 
 
 We therefore widen MP1 and MP2 of flq_bufp_1 (nmos, gates boot1 and boot2, sources on PC) from 0.30 to 0.60 um. They tie the low evaluated node to PC while PC rises, which is the node the racing input pulls up. At 100 MHz the change costs nothing measurable: the word is correct at every corner, swing_bufn_pct is 99.997 (tt), 99.994 (ss) and 99.998 (ff), swing_bufp_pct is 0.002, 0.004 and 0.001, and the lowest held high is 99.82, 99.82 and 99.78% (`run_prelayout.py --width flq_bufp_1:MP1,MP2=0.6u`, one 0.60 um device each). The generator draws each as two 0.30 um fingers, because a row holds one device width, and the results table above comes from that netlist. Shrinking MN1 and MN2 of flq_bufp_1 to 0.15 um helps as well (97.4% at 5 ns) but leaves a held high of 78.5% and a held low of 10.2% at 7 ns, so we did not take it.
 
-## Recommended sizes
+### Recommended sizes of the buffers
 
 | device | flq_bufn_1 | flq_bufp_1 | reason |
 |---|---|---|---|
@@ -71,9 +78,124 @@ We therefore widen MP1 and MP2 of flq_bufp_1 (nmos, gates boot1 and boot2, sourc
 | MPO1, MPO2 | pmos 0.56/0.13 | pmos 0.56/0.13 | holding inverter from VST; held high at least 99.78% at 100 MHz at every corner |
 | MNO1, MNO2 | nmos 0.30/0.13 | nmos 0.30/0.13 | holding inverter; held low at most 0.14% at 100 MHz at every corner |
 
-## Limits of this study
+### Limits of this study
 
 - Every figure is pre-layout. The race must be re-run on the extracted netlist, where the holding and evaluated nodes carry more wiring capacitance.
-- The chain holds only buffers. The specification row also has XOR and AND stages, whose trees load the evaluated nodes.
+- The chain holds only buffers. The XOR and AND gates are studied below in a chain of their own, and the specification row, with XOR and AND among the N stages of one chain, is still to be run.
 - No mismatch was run. A held output at 78.7% of VST at 5 ns would be the first victim.
 - The 100 MHz width sweep at ss and the floating-gate check ran on a stand-in schematic with 0.60 um pmos, written before spice/ existed. The race sweep and the width sweep at 5 ns used the generator's first netlists (one 0.30 um finger in the P-type pair), and the results table uses its present ones.
+- The 0.15 um cases of the sweep cannot be drawn. The generator refuses a device narrower than one contact's diffusion (0.30 um), and sizing_sweep.py now takes that as its minimum.
+
+## flq_xor2n_1 and flq_and2n_1
+
+The two-input gates are N-type and keep the buffer's frame. The isolation devices MN1 and MN2 now end on the tree nodes tree_n and tree, and a tree of four nmos (MN3 to MN6) connects those to the inputs. Every tree and isolation device starts at the generator's size, nmos 0.30/0.13 um in one finger.
+
+| device | flq_xor2n_1 (drain, gate, source) | flq_and2n_1 (drain, gate, source) |
+|---|---|---|
+| MN1 | eval_n, PC, tree_n | eval_n, PC, tree_n |
+| MN2 | eval, PC, tree | eval, PC, tree |
+| MN3 | tree, B_N, A | tree, B, A |
+| MN4 | tree, B, A_N | tree, B_N, B |
+| MN5 | tree_n, B, A | tree_n, B, A_N |
+| MN6 | tree_n, B_N, A_N | tree_n, B_N, B_N |
+
+### Decks
+
+Two flq_bufp_1 stages (bufpa, bufpb) drive A and B of the gate, and a third (bufpy) loads its output, with 2 fF on every output as in the buffer chain. The first two are driven by dual-rail ideal sources that change in the middle of the high quarter. A steps through bits 20 to 43 of the buffer chain's PRBS7 (7554289, whose low 20 bits are the buffer word) and B through bits 51 to 74 (6589975), LSB first. Over these 24 cycles every (A, B) combination follows every combination, itself included, at least once, so the gate sees all 16 input changes. With A on the buffer word, no 20-bit slice of B does.
+
+Every stage's word is checked against the function that the deck names as a truth table (truth, bit a + 2b), and the word errors count Y and Y_N separately. The deck records the figures of the buffer chain for every stage: the gate's evaluated node that should rise (maximum over its rise and high quarters), the P stages' node that should fall (minimum over the fall and low quarters), both as a percentage of the PC peak, and the held outputs late in each hold quarter as a percentage of VST. For the gate it also splits them by input combination and records the tree node on the high side (tree when Y is high, tree_n when Y is low), maximum over the rise and high quarters.
+
+tests/test_prelayout_gate.py runs the measurement code of gate_core.inc on ideal latches whose levels are set for each stage and each input combination, and checks the worst picks in both orders, the words for both truth tables, and that a missing node fails the run.
+
+### Results at the generator's sizes
+
+Produced by `python3 benches/prelayout/run_prelayout.py --decks xor2n,xor2n_5ns,and2n,and2n_5ns --corners tt,ss,ff --corners-5ns ff,ss --work build/prelayout_xor_and`. Each run took 46 to 59 s at 100 MHz and 79 to 90 s with 5 ns edges on a shared machine. Both words were correct at every stage in every run, so the table gives the errors of the gate and of bufpy only. The held levels are the lowest held high and the highest held low as a percentage of VST, first of the gate and then of bufpy.
+
+| cell | corner | PC | word errors, gate and bufpy | swing_gate_pct | swing_bufp_pct | gate high, low | bufpy high, low |
+|---|---|---|---|---|---|---|---|
+| flq_xor2n_1 | tt, 1.20 V, 25 C | 100 MHz | 0, 0 | 99.996 | 0.002 | 99.86, 0.02 | 99.96, 0.00 |
+| flq_xor2n_1 | ss, 1.08 V, 125 C | 100 MHz | 0, 0 | 99.991 | 0.003 | 99.88, 0.02 | 99.98, 0.00 |
+| flq_xor2n_1 | ff, 1.32 V, -40 C | 100 MHz | 0, 0 | 99.998 | 0.001 | 99.83, 0.09 | 99.78, 0.00 |
+| flq_xor2n_1 | ff, 1.32 V, -40 C | 5 ns edges | 0, 0 | 99.999 | 0.000 | 99.90, 0.57 | 98.70, 0.00 |
+| flq_xor2n_1 | ss, 1.08 V, 125 C | 5 ns edges | 0, 0 | 99.996 | 0.001 | 99.94, 0.07 | 99.93, 0.00 |
+| flq_and2n_1 | tt, 1.20 V, 25 C | 100 MHz | 0, 0 | 99.996 | 0.002 | 99.86, 0.02 | 99.96, 0.00 |
+| flq_and2n_1 | ss, 1.08 V, 125 C | 100 MHz | 0, 0 | 99.991 | 0.003 | 99.88, 0.02 | 99.98, 0.00 |
+| flq_and2n_1 | ff, 1.32 V, -40 C | 100 MHz | 0, 0 | 99.998 | 0.001 | 99.83, 0.09 | 99.78, 0.00 |
+| flq_and2n_1 | ff, 1.32 V, -40 C | 5 ns edges | 0, 0 | 99.999 | 0.000 | 99.90, 0.58 | 98.70, 0.00 |
+| flq_and2n_1 | ss, 1.08 V, 125 C | 5 ns edges | 0, 0 | 99.996 | 0.001 | 99.94, 0.07 | 99.93, 0.00 |
+
+Every evaluation meets the swing limits (at least 90% for the gate, at most 10% for the P stages) by the same wide margin as the buffers, and the two gates differ by at most 0.01 points in any column. The 5 ns run at ss also has PC_N 0.3 ns late, because it uses the same deck. The input stages read as they do in the buffer chain (highest held low 0.14% at ss and ff, lowest held high 99.41% at ff with 5 ns edges).
+
+### Race at the longest edge
+
+At ff with 5 ns edges and PC_N 0.3 ns late both gates pass the word. The P stage after the gate sags to 98.70% of VST, a little less deep than the second flq_bufp_1 of the buffer chain (98.54%), and the gate's own held low rises to 0.57% (XOR) and 0.58% (AND). To find the cause we copied the run folders of the nominal XOR case and of the case with MN1 and MN2 doubled from the width sweep, added a wrdata line for the gate's nodes to gate_core.inc and ran them again (build/prelayout_probe_00 and build/prelayout_probe_01, same figures as the sweep). In cycle 11 the gate holds A = B = 1, so Y is low and eval_n high. When PC is half way down, bufpa has already opened and brings A low, and MN5 passes it to tree_n (9% of the PC peak at mid-fall). MN1, whose gate is still at half the PC peak, pulls eval_n down with it before the transmission gate has closed, and held_n loses part of its level.
+
+In the nominal run the held high node ends at 69.2 to 69.3% of VDD in an ordinary cycle, which is the droop described in the architecture, and at 67.0 to 67.4% in the six cycles where the next bit flips Y through a change of A. Such a change reaches the tree node through a tree device that is already on. A change of B must first turn a tree device on, and it did not lower the held node in any cycle. This is the race that the review found in mismatch at ff (a low-Vt isolation nmos letting the next bit reach the high evaluated node before PC closes), here from an opening P stage into a closing gate.
+
+An edge sweep at ff (`run_prelayout.py --decks xor2n_5ns,and2n_5ns --quarters 6n,7n,7.5n --work build/prelayout_xor_and_edges`) shows the margin. The word stays correct at every edge, and the swings stay at 99.999% and below 0.001%.
+
+| PC edge, ff, PC_N 0.3 ns late | flq_xor2n_1, gate held low | flq_xor2n_1, bufpy held high | flq_and2n_1, gate held low | flq_and2n_1, bufpy held high |
+|---|---|---|---|---|
+| 5 ns | 0.57 | 98.70 | 0.58 | 98.70 |
+| 6 ns | 1.33 | 97.04 | 1.34 | 97.04 |
+| 7 ns | 2.74 | 93.93 | 2.76 | 93.93 |
+| 7.5 ns | 3.83 | 91.46 | 3.84 | 91.46 |
+
+The P stage after a gate loses margin at about the rate of the buffer chain with the wider P-type pair (94.4% and 92.1% at 7 and 7.5 ns), and the highest held low of the chain stays below 4%, where the buffer chain reached 15.9%.
+
+### Threshold drop of the AND tree
+
+The AND tree keeps the thesis's form. With B low the only input at 1 is B_N, so MN6 passes B_N on its own gate (drain tree_n, gate B_N, source B_N), while MN4 passes B, which is then 0, with B_N on its gate. MN6 conducts as a diode and leaves tree_n one nmos threshold below B_N, raised by the body effect because its source sits near VDD with the bulk on VSS. Every other device of both trees that passes a 1 leaves the same drop, because its gate is at the same level as the input it passes.
+
+Tree node on the high side, % of the PC peak, maximum over the rise and high quarters (same runs as the results table):
+
+| combination | flq_and2n_1, ss, 100 MHz | flq_xor2n_1, ss, 100 MHz | flq_and2n_1, ss, 5 ns | flq_and2n_1, tt, 100 MHz |
+|---|---|---|---|---|
+| A = 0, B = 0 | 68.01 (tree_n by MN6) | 68.12 | 70.95 | 70.04 |
+| A = 1, B = 0 | 68.03 (tree_n by MN6) | 68.14 | 70.96 | 70.07 |
+| A = 0, B = 1 | 68.14 (tree_n by MN5) | 68.14 | 71.04 | 70.21 |
+| A = 1, B = 1 | 68.10 (tree by MN3) | 68.16 | 71.01 | 70.15 |
+
+At ss tree_n stops about 0.35 V below the 1.08 V peak, and the diode-connected MN6 leaves it 0.1 points lower than MN5 does. The drop does not show at the outputs. In the same ss runs the gate's swing is 99.991% and its lowest held high 99.88% in every combination, and with 5 ns edges 99.996% and 99.94%. The pair charges the high evaluated node from PC, and the tree only has to hold the low side at an input that sits at 0 V, which an nmos passes without a drop.
+
+### Width sweep
+
+We judge each size at ff with 5 ns edges, where the racing input is strongest against the frame, and at ss at 100 MHz, where the frame is slowest, as the design review asks of restoring devices (Design review of the architecture, Review of the changes after the first cells, R1). The table was produced by these commands.
+
+```
+python3 benches/prelayout/sizing_sweep.py --deck xor2n_5ns --corner ff --cells flq_xor2n_1 --groups MN,tree,on_tree,on_tree_n,MN+tree --scales min,2 --work build/prelayout_sweep_xor2n_5ns_ff
+python3 benches/prelayout/sizing_sweep.py --deck xor2n --corner ss --cells flq_xor2n_1 --groups MN,tree,on_tree,on_tree_n,MN+tree --scales min,2 --work build/prelayout_sweep_xor2n_ss
+python3 benches/prelayout/sizing_sweep.py --deck and2n_5ns --corner ff --cells flq_and2n_1 --groups MN,tree,on_tree,on_tree_n,MN+tree --scales min,2 --work build/prelayout_sweep_and2n_5ns_ff
+python3 benches/prelayout/sizing_sweep.py --deck and2n --corner ss --cells flq_and2n_1 --groups MN,tree,on_tree,on_tree_n,MN+tree --scales min,2 --work build/prelayout_sweep_and2n_ss
+```
+
+The minimum is the generator's 0.30 um, which is the present size, so only the doubled width (0.60 um as two 0.30 um fingers, w = 0.6u ng = 2) differs from the nominal run. The groups are MN1 and MN2 (MN), all four tree devices (tree), the tree devices on tree (MN3, MN4, on_tree) and on tree_n (MN5, MN6, on_tree_n). Every run passed the word with no errors, and the P stages' swing stayed below 0.004%.
+
+| devices at 0.60 um | XOR, ff 5 ns, gate held low | XOR, ff 5 ns, bufpy held high | XOR, ss 100 MHz, swing_gate_pct | AND, ff 5 ns, gate held low | AND, ff 5 ns, bufpy held high | AND, ss 100 MHz, swing_gate_pct |
+|---|---|---|---|---|---|---|
+| none | 0.57 | 98.70 | 99.9914 | 0.58 | 98.70 | 99.9914 |
+| MN1, MN2 | 17.23 | 98.07 | 99.9905 | 17.74 | 98.07 | 99.9903 |
+| MN3 to MN6 | 0.69 | 98.64 | 99.9920 | 0.70 | 98.64 | 99.9919 |
+| MN3, MN4 | 0.67 | 98.64 | 99.9916 | 0.68 | 98.64 | 99.9915 |
+| MN5, MN6 | 0.67 | 98.64 | 99.9916 | 0.65 | 98.67 | 99.9916 |
+| MN1 to MN6 | 25.19 | 98.03 | 99.9911 | 26.50 | 98.03 | 99.9909 |
+
+At ss every case held 99.88% high and 0.021% low at the gate, and the gate held 99.90% high at ff with 5 ns edges. The isolation devices set the race margin of the gates. With two fingers in MN1 and MN2, eval_n follows the falling input faster while the transmission gate is still open. In the cycles where a change of A flips Y the held high node of the XOR ends at 53.6 to 54.2% of VDD instead of 67.0 to 67.4%, and the held low reaches 17%, above the 10% that the mismatch row allows. The tree barely matters. Two fingers raise the tree node by 0.6 to 1.0 points at ss and move the swing by less than 0.001 points, and they cost a little of the 5 ns margin.
+
+### Recommended sizes of the gates
+
+| device | flq_xor2n_1 | flq_and2n_1 | reason |
+|---|---|---|---|
+| MN1, MN2 (isolation) | nmos 0.30/0.13, one finger | nmos 0.30/0.13, one finger | two fingers raise the held low of the gate at ff with 5 ns edges from 0.57% to 17.2% (XOR) and from 0.58% to 17.7% (AND) |
+| MN3 to MN6 (tree) | nmos 0.30/0.13, one finger | nmos 0.30/0.13, one finger | two fingers gain less than 0.001 points of swing at ss and raise the held low at ff with 5 ns edges to 0.69% (XOR) and 0.70% (AND) |
+
+Both are the generator's present sizes, and the frame devices keep the buffer's sizes.
+
+### Limits of this study
+
+- Every figure is pre-layout. The tree nodes carry no wiring here, and the race must be re-run on the extracted netlist.
+- No mismatch was run. The isolation devices set the race margin of both gates, as the doubled MN1 and MN2 show, so the mismatch study at ff with 5 ns edges must include them.
+- The gate is the only N stage of its chain, and bufpy drives only 2 fF. The specification row puts XOR and AND among the N stages of one longer chain.
+- The race was traced cycle by cycle in the XOR runs only. The AND gate gives nearly the same figures (held low 0.58% against 0.57% at 5 ns), but its cycles were not read.
+- Only whole fingers of the 0.30 um nmos row were tried. The device length was not swept.
+- The tree level is a maximum over the rise and high quarters and says nothing about how fast the node gets there.
