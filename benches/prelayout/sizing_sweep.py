@@ -7,6 +7,9 @@ from pathlib import Path
 
 import run_prelayout as bench
 
+sys.path.insert(0, str(bench.REPO))
+from flqgen.tech import MIN_W  # noqa: E402
+
 FRAME_GROUPS = {
     "MB": ("MB1", "MB2"),
     "MP": ("MP1", "MP2"),
@@ -23,8 +26,7 @@ TREE_GROUPS = {
     "on_tree_n": ("MN5", "MN6"),
 }
 
-# the generator's least device width, one contact's diffusion
-MINIMUM_UM = 0.30
+MINIMUM_UM = MIN_W / 1000
 
 KEYS = ["word_errors_gate", "word_errors_bufpy", "word_errors", "swing_bufn_pct", "swing_gate_pct", "swing_bufp_pct",
         "out_high_min_gate_pct", "out_low_max_gate_pct", "out_high_min_pct", "out_low_max_pct"]
