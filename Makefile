@@ -1,9 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+OPENROAD ?= openroad
+THREADS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOCK_DIR ?= ../shared/lock
 SHELL := /bin/bash
 
-.PHONY: all cells extract signoff first second blocks test views lock clean
+.PHONY: all cells extract flq_first signoff first second blocks test views lock clean
 
 all: signoff
 
@@ -18,7 +23,7 @@ extract: cells
 # the last line, because --only leaves SIGNOFF PARTIAL with exit status 0.
 signoff: blocks
 
-first: extract
+first: extract flq_first
 	@$(call run_signoff,first)
 
 second: first
@@ -26,6 +31,40 @@ second: first
 
 blocks: second
 	@$(call run_signoff,blocks)
+
+# ROUTED BLOCKS
+# One OpenROAD script a step, each reading the database that the step before wrote. Every step's wall and CPU time
+# goes to times.txt beside its log.
+FIRST_CELLS = flq_bufn_1 flq_bufp_1 flq_xor2n_1 flq_and2n_1 flq_tap_1
+
+flq_first: cells
+	@rm -rf build/blocks/flq_first
+	@$(call openroad_step,flq_first,1_floorplan)
+	@$(call openroad_step,flq_first,2_pdn)
+	@$(call openroad_step,flq_first,3_place)
+	@$(call openroad_step,flq_first,4_route)
+	@$(PYTHON) blocks/flow/route_report.py build/blocks/flq_first/4_route.log build/blocks/flq_first/4_route_drc.rpt
+	@$(call openroad_step,flq_first,5_output)
+	@$(call stream_out,flq_first,$(FIRST_CELLS))
+
+define openroad_step
+echo "flow: $(1) $(2)"; \
+mkdir -p build/blocks/$(1); \
+PROJECT_DIR=$(CURDIR) BLOCK_DIR=$(CURDIR)/blocks/$(1) OUT_DIR=$(CURDIR)/build/blocks/$(1) THREADS=$(THREADS) \
+/usr/bin/time -a -o build/blocks/$(1)/times.txt -f "$(2) %e s wall, %U s user, %S s system" \
+$(OPENROAD) -no_init -exit blocks/flow/$(2).tcl > build/blocks/$(1)/$(2).log 2>&1 || \
+    { tail -n 20 build/blocks/$(1)/$(2).log >&2; echo "make: step $(2) of $(1) failed" >&2; exit 1; }; \
+grep "^flow:" build/blocks/$(1)/$(2).log || true
+endef
+
+define stream_out
+echo "flow: $(1) gds"; \
+/usr/bin/time -a -o build/blocks/$(1)/times.txt -f "gds %e s wall, %U s user, %S s system" \
+$(PYTHON) blocks/flow/gds.py --def build/blocks/$(1)/$(1).def --top $(1) --out build/blocks/$(1)/$(1).gds \
+    --map $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map \
+    --lef $(KIT_CELLS)/lef/sg13g2_tech.lef --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds \
+    $(foreach cell,$(2),--lef lef/$(cell).lef --gds build/gds/$(cell).gds)
+endef
 
 define run_signoff
 log=build/signoff-$(1).out; \

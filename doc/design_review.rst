@@ -9,7 +9,7 @@ The first release of flqgen has five cells: flq_bufn_1, flq_bufp_1, flq_xor2n_1,
 
 ``signoff run signoff/second.toml`` lists no cell yet, and ``signoff run signoff/blocks.toml`` runs with the three corners and no block. ``make`` runs the three configurations in that order, each only after the one before ended in SIGNOFF PASS or SIGNOFF OPEN. Every configuration includes an equal copy of its locked limits file. The pytest unit tests check the template invariants, the cell descriptions and their errors, the CDL and SPICE writers, every rule value of the generator against the kit's rule table, the order of the generator's modules, the cell table of the README against our LEFs and the kit's, and the topology of our four QAPG cells against the subcircuits in appendix B of the thesis on the low-voltage single-phase clocked QAPG logic family. Pre-layout ngspice testbenches of the cells stand in benches/prelayout.
 
-The routed block flq_first, the stage energy bench and the hold rows, the characteriser and Liberty, the arcs check, the swing, chain and mismatch rows, the circuit fault cross_coupled_cut_circuit, the second-release cells, the blocks and the energy benches are not built yet. Each of them has a row in signoff/pending. In the tables below a case is covered now only where a test or check of this landing judges it. Otherwise the table gives the phase of the architecture and the pending key where the case waits.
+The stage energy bench and the hold rows, the characteriser and Liberty, the arcs check, the swing, chain and mismatch rows, the circuit fault cross_coupled_cut_circuit, the second-release cells, the blocks and the energy benches are not built yet. Each of them has a row in signoff/pending. In the tables below a case is covered now only where a test or check of this landing judges it. Otherwise the table gives the phase of the architecture and the pending key where the case waits.
 
 Findings on the architecture
 ----------------------------
@@ -68,8 +68,8 @@ These are the eleven findings of the design review of the architecture, with the
    * - 9
      - Straps at y = 0.21 + 0.42k sit 0.01 um off the router's Metal3 tracks (offset 0 in the technology LEF). A flip reverses the strap order, so a single stripe set with a shifted offset lays VST over PC_N.
      - Straps are centred on tracks at 0.42k, with VST, PC and PC_N on k = 2, 4 and 6, and on k = 7, 5 and 3 after a flip. pdngen lays two stripe sets a net, and the flow makes its own Metal3 tracks at offset 0.
-     - tests/test_template.py checks the strap tracks in every cell, unflipped and flipped.
-     - The routed check of flq_first in flipped and unflipped rows, in phase 3 of the architecture (``first:routed``), and that of flq_demo in phase 7 (``second:routed``).
+     - tests/test_template.py checks the strap tracks in every cell, unflipped and flipped. The flow of flq_first makes its Metal3 tracks at 0.42 um with offset 0 and lays both stripe sets, and the routed check of signoff/first.toml passes on flq_first, with 14 QAPG cells in unflipped and 14 in flipped rows.
+     - The routed check of flq_demo in phase 7 (``second:routed``).
    * - 10
      - At ff with 6.25 ns edges the PC to Y delay is -85 ps (N-type) and -214 ps (P-type), and a Verilog specify block cannot hold a negative delay.
      - The first fix cut the PC index before any delay turned negative. The design now follows case C4 below, which keeps negative delays in Liberty and clamps only in the Verilog specify block.
@@ -147,8 +147,8 @@ After the first cells were extracted and measured, the plan changed its held nod
    * - R4
      - One configuration held every cell and the only routed block, and ``make`` characterised every cell before routing, so a later cell whose pins do not route would take the routed result of the first release with it. The stage bench also came before the first release was routed.
      - Three configurations run in order (signoff/first.toml with flq_first, signoff/second.toml with flq_demo, signoff/blocks.toml), each only after the one before ended in SIGNOFF PASS or SIGNOFF OPEN. The phases are reordered so that the first release is routed (phase 3) before the stage bench (phase 4).
-     - ``make`` runs the three configurations in that order and stops unless the verdict before was SIGNOFF PASS or SIGNOFF OPEN, and ``.ci/run`` fails when any of the three did not run or ended otherwise. No test of this landing plants a failing configuration to show the stop.
-     - The routed check of flq_first in phase 3 of the architecture (``first:routed``).
+     - ``make`` runs the three configurations in that order and stops unless the verdict before was SIGNOFF PASS or SIGNOFF OPEN, and ``.ci/run`` fails when any of the three did not run or ended otherwise. No test plants a failing configuration to show the stop. The routed check of signoff/first.toml passes on flq_first, which ``make`` routes before the first sign-off.
+     - The routed check of flq_demo in phase 7 (``second:routed``).
    * - R5
      - A budget of 14,800 core-seconds takes 123 minutes on a 2-core machine, twice the 60 minutes CI may take.
      - At most 6,000 core-seconds for the whole CI run (about 50 minutes on 2 cores). The characteriser shares one transient over all arcs of a grid point, and the mismatch bench runs one cell over the shortest vector sequence.
@@ -167,5 +167,5 @@ After the first cells were extracted and measured, the plan changed its held nod
    * - R8
      - The kit's LEF gives inputs only ANTENNAGATEAREA and outputs only ANTENNADIFFAREA, but a QAPG input also lands on diffusion through the pass-gate tree.
      - Inputs carry the gate area and, because they land on diffusion, the diffusion area. Outputs carry the diffusion area.
-     - Nothing yet. The LEF of this landing has no antenna areas.
-     - The LEF writer and its unit test with the Metal2 columns and the routed check of flq_first, in phase 3 of the architecture (``first:routed``).
+     - The LEF writer traces the areas from the layout. tests/test_lef_antenna.py compares them with KLayout's device extraction and with a hand count of flq_bufn_1. A and A_N of every core cell reach no gate, only sources and drains of the pass devices, so they carry ANTENNADIFFAREA alone, as the A pin of sg13g2_antennanp does. check_antennas finds no violation in flq_first.
+     - Nothing.

@@ -153,7 +153,6 @@ PLANNED = {
     "flq_nand2t_1": "three-transistor NAND with stated output levels",
     "flq_nor2t_1": "three-transistor NOR with stated output levels",
     "flq_pff_1": "pulse-triggered capture flip-flop; as the read-out register it captures bit k exactly k cycles after bit 0",
-    "flq_first": "routed block of the first release among kit cells, in flipped and unflipped rows",
     "flq_demo": "sign-off block with every row cell, flipped rows and kit cells",
     "flq_counter8": "hit counter; two flq_bufp_1 and flq_bufn_1 sampling pairs stand ahead of the branch to the edge detector",
     "kit_counter8": "clock-gated sg13g2_stdcell counter with the same synchroniser depth and edge detector",

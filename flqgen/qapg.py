@@ -124,7 +124,7 @@ def channel_of(cell, placed, width):
     pinned = {"PC": tp.STRAP_TRACKS["PC"]}
     if cell.kind == "N":
         pinned["PC_N"] = tp.STRAP_TRACKS["PC_N"]
-    return route.Channel(width, terminals, pad_y, bar, pinned, gate_limit)
+    return route.Channel(width, terminals, pad_y, bar, pinned, gate_limit, list(cell.inputs))
 
 
 def bar_gates(cell, placed, bar_row, gates):
@@ -189,6 +189,8 @@ def build(layout, spec):
 
     channel = channel_of(spec, placed, width)
     plan = route.plan(channel)
+    pins = pin_shapes(spec, channel, plan, width)
+    route.place_pin_columns(channel, plan, {net: [(b.left, b.bottom, b.right, b.top) for b in pins.get(net, [])] for net in spec.inputs})
     draw_poly(cell, spec, placed, channel, plan)
     draw_wires(cell, channel, plan)
     label_ports(cell, spec, width, channel.pad_y, channel, plan)
@@ -297,6 +299,12 @@ def draw_wires(cell, channel, plan):
             shape(cell, "Metal2", *plan.spot_rects[net])
             square(cell, "Via1", x, trunk, via1)
             square(cell, "Via2", x, strap, via2)
+
+    # INPUT COLUMNS
+    for net, (x, start, end) in plan.pin_columns.items():
+        square(cell, "Via1", x, start, via1)
+        for rect in route.column_rects(x, start, end):
+            shape(cell, "Metal2", *rect)
 
 
 def reach_box(terminal, pad):

@@ -14,6 +14,9 @@ POLY_PAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
 TRUNK_END = RULES["V1.a"] // 2 + RULES["V1.c1"]
 M2_CLEAR = RULES["Mn.b"]
 M1_CLEAR = RULES["M1.b"]
+VIA1_ON_M1 = RULES["V1.a"] // 2 + RULES["V1.c"]
+VIA2_ON_M2 = RULES["Vn.a"] // 2 + RULES["Vn.c"]
+LANDING = (RULES["Vn.a"] // 2 + RULES["Vn.c1"], RULES["Vn.a"] // 2 + RULES["Vn.c"])   # half sizes of a Via2's Metal2, endcaps on its sides
 MAX_ASSIGNMENTS = 5000           # track assignments tried before the router gives up
 
 
@@ -38,6 +41,7 @@ class Channel:
     bar: dict = dataclasses.field(default_factory=dict)       # row: (net, [gate x], y0, y1)
     pinned: dict = dataclasses.field(default_factory=dict)    # net: track
     gate_limit: dict = dataclasses.field(default_factory=dict)  # row: (least, greatest) track for a piece beside a bar
+    inputs: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -47,6 +51,7 @@ class Plan:
     columns: dict                 # net: x of a Metal2 column joining both rows, with no trunk
     spots: dict                   # net: [x] of Via2 stacks down to the strap
     spot_rects: dict = dataclasses.field(default_factory=dict)
+    pin_columns: dict = dataclasses.field(default_factory=dict)   # input: (x, y of its Via1, y of its Via2 landing)
 
 
 def track_y(track):
@@ -239,3 +244,71 @@ def trunk_clash(plan, net, x):
     stretched = (min(x0, x - TRUNK_END), max(x1, x + TRUNK_END))
     return any(other != net and track == plan.tracks[net] and overlap(stretched, plan.extents[other], M1_CLEAR)
                for other, track in plan.tracks.items())
+
+
+# INPUT COLUMNS
+
+def column_rects(x, start, end):
+    """Metal2 of a column from a Via1 at start to a Via2 landing at end: a body and a pad at each end."""
+    low, high = sorted((start, end))
+    rects = [(x - M2_BODY // 2, low, x + M2_BODY // 2, high)]
+    for y in (start, end):
+        rects.append((x - M2_PAD_WIDE // 2, y - M2_PAD_HIGH // 2, x + M2_PAD_WIDE // 2, y + M2_PAD_HIGH // 2))
+    return rects
+
+
+def clear(rect, shapes):
+    return all(not (overlap((rect[0], rect[2]), (s[1], s[3]), M2_CLEAR) and overlap((rect[1], rect[3]), (s[2], s[4]), M2_CLEAR))
+               for s in shapes)
+
+
+def landing_rect(x, y):
+    return (x - LANDING[0], y - LANDING[1], x + LANDING[0], y + LANDING[1])
+
+
+def has_landing(net, boxes, shapes):
+    """Whether the Metal1 pin boxes or the Metal2 of net hold a Via2 landing on a free track, clear of other Metal2.
+
+    On Metal2 the landing stands on the centre line of a shape, where the router always tries one.
+    """
+    others = [s for s in shapes if s[0] != net]
+    holders = [(box, VIA1_ON_M1, range(box[0] + VIA1_ON_M1, box[2] - VIA1_ON_M1 + 1, 5)) for box in boxes]
+    holders += [(s[1:], VIA2_ON_M2, [(s[1] + s[3]) // 2]) for s in shapes if s[0] == net]
+    for (x0, y0, x1, y1), half, xs in holders:
+        for track in tp.PIN_TRACKS:
+            y = track_y(track)
+            if y0 <= y - half and y + half <= y1 and any(x0 + half <= x <= x1 - half and clear(landing_rect(x, y), others) for x in xs):
+                return True
+    return False
+
+
+def place_pin_columns(channel, plan, pins, step=5):
+    """A Metal2 column from every input whose pin holds no Via2 landing on a free track, up or down to the nearest one.
+
+    pins gives the Metal1 boxes (x0, y0, x1, y1) of each input.
+    """
+    shapes = m2_shapes(channel, plan) + [(net, *rect) for net, rect in plan.spot_rects.items()]
+    margin = M2_CLEAR // 2 + M2_PAD_WIDE // 2
+    for net in channel.inputs:
+        if has_landing(net, pins.get(net, []), shapes):
+            continue
+        if net in plan.tracks:
+            start = track_y(plan.tracks[net])
+            x0, x1 = plan.extents[net]
+            low, high = max(x0 + TRUNK_END, margin), min(x1 - TRUNK_END, channel.width - margin)
+            middle = (x0 + x1) // 2
+            xs = sorted(range(-(-low // step) * step, high + 1, step), key=lambda x: (abs(x - middle), x))
+        else:
+            pads = [t for t in channel.terminals if t.kind == "sd" and t.net == net]
+            if len(pads) != 1:
+                raise RoutingError(f"input {net} has neither a trunk nor one source or drain")
+            start, xs = channel.pad_y[pads[0].row], [pads[0].x]
+        targets = sorted(tp.PIN_TRACKS, key=lambda track: (abs(track_y(track) - start), -track))
+        found = next(((x, track_y(track)) for track in targets if track_y(track) != start for x in xs
+                      if all(clear(rect, shapes) for rect in column_rects(x, start, track_y(track)))), None)
+        if found is None:
+            raise RoutingError(f"no free place for a Metal2 column from input {net} to a free Metal3 track")
+        x, end = found
+        plan.pin_columns[net] = (x, start, end)
+        shapes += [(net, *rect) for rect in column_rects(x, start, end)]
+    return plan

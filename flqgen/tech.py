@@ -60,6 +60,8 @@ RULES = {
     "Mn.d": 144000,  # nm2
     "Vn.a": 190,
     "Vn.b": 220,
+    "Vn.c": 5,
+    "Vn.c1": 50,
 }
 
 # DEVICE MODELS

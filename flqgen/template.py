@@ -27,6 +27,10 @@ TRACK_PITCH = 420
 STRAP_WIDTH = 200
 STRAP_TRACKS = {"VST": 2, "PC": 4, "PC_N": 6}
 
+# Tracks 0 and 9 lie over the rails, where the platform drops its rail via stacks, and 1 and 8 beside them, so an
+# input is reached only on the free tracks between the straps and on track 7.
+PIN_TRACKS = [3, 5, 7]
+
 # CHANNEL TRACKS OF THE IN-CELL ROUTER (Metal1 trunks)
 CHANNEL_TRACKS = [3, 4, 5, 6]
 TRUNK_WIDTH = 210                # holds Via1 with V1.c on its sides

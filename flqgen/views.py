@@ -9,6 +9,8 @@ from .tech import LAYERS
 GENERATOR = "flqgen.views"
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND", "VST": "POWER"}
 CLOCKS = {"PC", "PC_N"}
+PIN_METALS = ("Metal1", "Metal3")
+CONDUCTORS = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 
 
 def um(value):
@@ -67,32 +69,117 @@ def region_of(cell, name):
     return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
 
-def pin_regions(cell, spec):
-    """Metal of each port: the polygons that hold its label, on the label's own metal."""
-    result = {}
-    for metal in ("Metal1", "Metal3"):
-        drawn = region_of(cell, metal).merged()
-        layout = cell.layout()
+def labels(cell):
+    """Port labels of the cell as (port, metal, point), on the text layers of the pin metals."""
+    layout = cell.layout()
+    for metal in PIN_METALS:
         index = layout.find_layer(db.LayerInfo(*LAYERS[metal + ".text"]))
         if index is None:
             continue
         for shape in cell.shapes(index).each():
-            if not shape.is_text():
-                continue
-            point = shape.text.trans.disp
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            result.setdefault(shape.text.string, {}).setdefault(metal, db.Region())
-            result[shape.text.string][metal] += drawn.interacting(probe)
+            if shape.is_text():
+                yield shape.text.string, metal, shape.text.trans.disp
+
+
+def pin_regions(cell, spec):
+    """Metal of each port: the polygons that hold its label, on the label's own metal."""
+    result, drawn = {}, {metal: region_of(cell, metal).merged() for metal in PIN_METALS}
+    for port, metal, point in labels(cell):
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        result.setdefault(port, {}).setdefault(metal, db.Region())
+        result[port][metal] += drawn[metal].interacting(probe)
     vias, metal2 = region_of(cell, "Via1"), region_of(cell, "Metal2").merged()
     for port, regions in result.items():
         if "Metal1" in regions:
-            joined = metal2.interacting(vias.interacting(regions["Metal1"]))
+            cuts = vias.interacting(regions["Metal1"])
+            joined = metal2.interacting(cuts)
             if not joined.is_empty():
+                regions["Via1"] = cuts.interacting(joined)
                 regions["Metal2"] = joined
     missing = [port for port in spec.ports if port not in result]
     if missing:
         raise ValueError(f"{spec.name}: no labelled metal for {', '.join(missing)}")
     return result
+
+
+# ANTENNA AREAS
+
+def flat_copy(cell):
+    layout = db.Layout()
+    layout.dbu = cell.layout().dbu
+    top = layout.create_cell(cell.name)
+    top.copy_tree(cell)
+    top.flatten(True)
+    return layout, top
+
+
+def antenna_areas(cell, spec, pins):
+    """Gate area and diffusion area (nm2) on the net of every signal and clock pin, traced through the drawn layers.
+
+    Diffusion is Activ outside GatPoly, split at the gates, so a diffusion shared by two devices is one piece, counted
+    once on its own net. The ties under the rails lie on VDD and VSS, which carry no antenna areas.
+    """
+    signals = [port for port in spec.ports if port not in SUPPLIES]
+    if not signals or not spec.devices:
+        return {}
+    layout, flat = flat_copy(cell)
+    highest = max(CONDUCTORS.index(metal) for port in signals for metal in pins[port])
+    missing = [name for name in CONDUCTORS[:highest + 1] if flat.bbox(layout.layer(db.LayerInfo(*LAYERS[name]))).empty()]
+    if missing:
+        raise ValueError(f"{spec.name}: no {', '.join(missing)} drawn, so the antenna areas of its pins cannot be traced")
+
+    # CONNECTIVITY
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
+    layers = {name: extractor.make_polygon_layer(layout.layer(db.LayerInfo(*LAYERS[name])), name) for name in CONDUCTORS}
+    layers["Diffusion"] = layers["Activ"] - layers["GatPoly"]
+    extractor.register(layers["Diffusion"], "Diffusion")
+    stack = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    for name in ["Diffusion", "GatPoly"] + stack:
+        extractor.connect(layers[name])
+    extractor.connect(layers["Diffusion"], layers["Cont"])
+    extractor.connect(layers["GatPoly"], layers["Cont"])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+
+    # AREAS BY NET
+    activ = db.Region(flat.begin_shapes_rec(layout.find_layer(db.LayerInfo(*LAYERS["Activ"]))))
+    result = {}
+    for port in signals:
+        nets = {}
+        for metal, region in pins[port].items():
+            for box in rectangles(region):
+                net = extractor.probe_net(layers[metal], box.center())
+                if net is not None:
+                    nets[net.cluster_id] = net
+        if len(nets) != 1:
+            raise ValueError(f"{spec.name}: the metal of pin {port} lies on {len(nets)} nets instead of one")
+        net = next(iter(nets.values()))
+        gate = (extractor.shapes_of_net(net, layers["GatPoly"], True) & activ).area()
+        diffusion = extractor.shapes_of_net(net, layers["Diffusion"], True).area()
+        if direction(spec, port) == "INPUT" and not gate and not diffusion:
+            raise ValueError(f"{spec.name}: input {port} reaches no gate and no diffusion")
+        if direction(spec, port) == "OUTPUT" and not diffusion:
+            raise ValueError(f"{spec.name}: output {port} reaches no diffusion")
+        result[port] = (gate, diffusion)
+    return result
+
+
+def area_um2(value):
+    """nm2 as um2 to 4 decimals, as the kit writes them."""
+    steps = (value + 50) // 100
+    return f"{steps // 10000}.{steps % 10000:04d}".rstrip("0").rstrip(".")
+
+
+def antenna_lines(spec, port, areas, metals):
+    gate, diffusion = areas
+    lines = []
+    if diffusion:
+        lines += [f"    ANTENNADIFFAREA {area_um2(diffusion)} LAYER {metal} ;" for metal in metals]
+    if gate and direction(spec, port) == "INPUT":
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {area_um2(gate)} LAYER {metal} ;" for metal in metals]
+    return lines
 
 
 def boundary_width(cell):
@@ -105,6 +192,8 @@ def boundary_width(cell):
 def lef(cell, spec):
     width, height = boundary_width(cell), tp.HEIGHT
     pins = pin_regions(cell, spec)
+    areas = antenna_areas(cell, spec, pins)
+    labelled = {(port, metal) for port, metal, _ in labels(cell)}
     lines = [f"# {spec.name}: generated by {GENERATOR} from the layout of flqgen.qapg",
              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {spec.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
@@ -114,13 +203,16 @@ def lef(cell, spec):
         lines += [f"  PIN {port}", f"    DIRECTION {direction(spec, port)} ;", f"    USE {use} ;"]
         if port in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
+        if port in areas:
+            lines += antenna_lines(spec, port, areas[port], [metal for metal in PIN_METALS if (port, metal) in labelled])
         lines.append("    PORT")
-        for metal, region in sorted(pins[port].items()):
+        for metal, region in sorted(pins[port].items(), key=lambda item: CONDUCTORS.index(item[0])):
             lines.append(f"      LAYER {metal} ;")
             lines += [f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in rectangles(region)]
         lines += ["    END", f"  END {port}"]
+    # The cuts go into the LEF as well, so that the block router keeps its own vias clear of them.
     lines.append("  OBS")
-    for metal in ("Metal1", "Metal2", "Metal3"):
+    for metal in ("Metal1", "Via1", "Metal2", "Via2", "Metal3"):
         taken = db.Region()
         for regions in pins.values():
             taken += regions.get(metal, db.Region())

@@ -18,11 +18,16 @@ A cell's area is the SIZE of its LEF, and a kit cell's area is the SIZE of its M
 
 The cells, rows and faults of the specification that are not built yet are listed in signoff/pending.
 
+## Blocks
+
+flq_first places every first-release cell several times among sg13g2_stdcell cells in twelve flipped and unflipped rows, and OpenROAD routes it with the project's own Tcl flow (blocks/flow). Its GDS, merged with the cells' own GDS, is the routed block of signoff/first.toml. doc/blocks.md gives the flow, its settings and the block's figures.
+
 ## Documents
 
 | document | contents |
 |---|---|
 | doc/cell_template.md | the row template, straps, device rows, in-cell routing and how a cell is added |
+| doc/blocks.md | the routed block flq_first, the OpenROAD flow and its settings |
 | doc/design_review.rst | the project's review table, with what covers each finding |
 | doc/studies/prelayout_sizing.md | pre-layout sizing of the buffers and the two-input gates, and the race at the longest PC edge |
 
@@ -42,7 +47,8 @@ Both netlists give the ports in the kit's order: outputs, data inputs, PC, PC_N,
 
 | command | does |
 |---|---|
-| `make` | builds every cell and view into build/, extracts them and runs `signoff run` on signoff/first.toml, signoff/second.toml and signoff/blocks.toml in that order |
+| `make` | builds every cell and view into build/, extracts them, routes flq_first and runs `signoff run` on signoff/first.toml, signoff/second.toml and signoff/blocks.toml in that order |
+| `make flq_first` | places and routes flq_first into build/blocks/flq_first and streams out its GDS |
 | `make test` | runs the unit tests (pytest) |
 | `make views` | copies the views just built over the committed ones in cdl/, spice/, lef/ and verilog/ |
 | `make lock` | copies the locked limits files into signoff/ |
@@ -51,7 +57,7 @@ Both netlists give the ports in the kit's order: outputs, data inputs, PC, PC_N,
 
 To place the device PCells (MosStack, Tie) or a whole cell (QapgCell) in the KLayout editor, start KLayout with `klayout -rm klayout/flqgen_library.py`. The script calls flqgen/editor_library.py, which registers them as the library flqgen.
 
-The build needs Python 3.11 or newer with the `klayout` module, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. `.ci/run` installs the rest and runs `make test` and `make`.
+The build needs Python 3.11 or newer with the `klayout` module, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD (`openroad`), the layer map of the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME/platforms`, and `signoff`. `.ci/run` installs the rest and runs `make test` and `make`.
 
 ## Sign-off
 
@@ -59,7 +65,7 @@ The project needs the sign-off command `signoff`, which judges the layouts again
 
 | configuration | contents | limits |
 |---|---|---|
-| signoff/first.toml | the first release: flq_bufn_1, flq_bufp_1, flq_xor2n_1, flq_and2n_1 and flq_tap_1, with its planted faults | signoff/first.limits.toml |
+| signoff/first.toml | the first release: flq_bufn_1, flq_bufp_1, flq_xor2n_1, flq_and2n_1 and flq_tap_1, the routed block flq_first, and the planted faults | signoff/first.limits.toml |
 | signoff/second.toml | the later row cells (none yet) | signoff/second.limits.toml |
 | signoff/blocks.toml | the blocks | signoff/blocks.limits.toml |
 

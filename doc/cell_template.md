@@ -46,7 +46,7 @@ The in-cell router (flqgen/route.py) connects the devices through a channel betw
 |---|---|
 | GatPoly | gates, the PC bar, a 0.30 um pad under each gate contact |
 | Metal1 | pads over the contacts, trunks in the channel, drops of VSS and VDD to the rails, signal pins |
-| Metal2 | a vertical branch from each source or drain to its trunk, the columns of Y and Y_N, and drops to the straps |
+| Metal2 | a vertical branch from each source or drain to its trunk, the columns of Y and Y_N, the input columns, and drops to the straps |
 | Via2 | from a drop or a trunk stack to the Metal3 strap of its net |
 
 | channel track | y | also |
@@ -59,6 +59,37 @@ The in-cell router (flqgen/route.py) connects the devices through a channel betw
 Trunks are 0.21 um wide, so that Via1 has its 0.01 um enclosure on both sides. A net takes one track. A gate contact sits on its trunk, and a source or drain reaches its trunk through a Metal2 branch. The router finds the tracks by search, with three orders kept: where a pmos and an nmos source or drain share a column, the upper net's trunk lies above the lower one's; two gate pieces of one column lie two tracks apart; a gate beside the PC bar keeps 0.18 um from it. Each source or drain of PC, PC_N or VST drops on Metal2 straight to its strap, and a trunk of PC or PC_N meets its strap through a Via1 and Via2 stack where Metal2 is free.
 
 Y and Y_N are the two Metal1 pads of the holding inverter's drains, joined by a Metal2 column that the LEF pin includes. An input is either its own trunk or the pad of its one source or drain, as Adding a cell below states.
+
+### Input columns
+
+The block router reaches an input from a free Metal3 track through a Via2, so every input must hold a Via2 landing on track 3, 5 or 7. Tracks 0 and 9 lie over the rails, where the platform drops its rail via stacks, and tracks 1 and 8 lie beside those stacks, so they are not counted. An input whose pin lies under a strap holds no such landing. In a routing probe the router could leave such an input only across the VSS rail, and under the rail via stacks it shorted the input to VSS. Such an input therefore carries a Metal2 column, which the in-cell router adds after the trunks and strap stacks:
+
+- a Via1 on the pin (at the pad centre of a pad input, on the trunk of a trunk input),
+- a 0.20 um Metal2 body to the nearest of tracks 3, 5 and 7,
+- a 0.29 x 0.20 um Metal2 pad at each end, which encloses the Via1 below and the block router's Via2 above by 0.05 um on the sides (Mn.c1, Vn.c1) and 0.005 um above and below (Mn.c, Vn.c).
+
+A pad input takes its column at its own contact column. A trunk input takes it where Metal2 is free along the trunk, nearest the trunk's middle. Every column keeps Mn.b (0.21 um) from all other Metal2, and the generator refuses a cell in which no column fits. The column joins the pin through its Via1, so the LEF pin includes it. The cells keep their widths.
+
+| cell | input | pin under | column x | column y | track reached |
+|---|---|---|---|---|---|
+| flq_bufn_1 | A | VST | 4.89 | 0.53 to 1.36 | 3 |
+| flq_bufn_1 | A_N | VST | 2.34 | 0.53 to 1.36 | 3 |
+| flq_xor2n_1 | A | VST | 8.46 | 0.53 to 1.36 | 3 |
+| flq_xor2n_1 | A_N | VST | 7.44 | 0.53 to 1.36 | 3 |
+| flq_xor2n_1 | B_N | PC_N (trunk on track 6) | 8.205 | 2.42 to 3.04 | 7 |
+| flq_and2n_1 | A | VST | 7.44 | 0.53 to 1.36 | 3 |
+| flq_and2n_1 | A_N | VST | 8.97 | 0.53 to 1.36 | 3 |
+
+The other inputs need no column. The pads of A and A_N of flq_bufp_1 lie in the pmos row under track 7, where a stacked Via1 and Via2 lands on the Metal1. B of flq_xor2n_1 and flq_and2n_1 has its trunk on track 5. B_N of flq_and2n_1 has its trunk under PC_N, but the Metal2 branch from the source of MN6 (x = 9.99) already belongs to the pin and crosses tracks 3 and 5 with room for a Via2, so it serves as its column. tests/test_input_columns.py checks every input of every cell for a landing on the generated layout.
+
+## Antenna areas
+
+Each signal and clock pin states in the LEF the device area that its net reaches inside the cell, in the kit's form and order, on the metal of the pin's label (Metal1 for signal pins, Metal3 for PC and PC_N). The areas are traced from the drawn layout through Activ, GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3, not taken from the description, and are written in um2 to four decimals.
+
+- ANTENNAGATEAREA, with ANTENNAMODEL OXIDE1, is the GatPoly over Activ on the pin's net. It is written on every input that reaches a gate.
+- ANTENNADIFFAREA is the Activ outside GatPoly on the pin's net. It is written on every output and on every input that reaches a source or drain through the pass-gate tree. A diffusion shared by two devices is one piece between their gates and counts once, whole, on its own net. The ties under the rails lie on VDD and VSS, which carry no antenna areas.
+
+An input that reaches diffusion only (A and A_N of every core cell) has no ANTENNAGATEAREA, as the A pin of sg13g2_antennanp has none, rather than a gate area of 0. The generator refuses an input that reaches neither a gate nor a diffusion, an output that reaches no diffusion, a pin whose metal lies on two nets, and a layout that lacks a layer of the stack up to its highest pin metal. flq_tap_1 has no devices, so its straps carry no antenna areas. tests/test_lef_antenna.py compares every figure with KLayout's MOS4 device extraction, which gives each device half of a shared diffusion, so its sums by net count a shared piece once as well.
 
 ## Adding a cell
 
