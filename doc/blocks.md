@@ -49,7 +49,7 @@ The first step stops with a message naming the file when a LEF of the configurat
 |---|---|---|
 | core | 84 sites by 12 rows (40.32 x 45.36 um) | the platform's TopMetal2 stripe starts 13.6 um into the core and needs more height than eight rows |
 | core origin | 39 sites and 5 rows from the die origin (18.72, 18.90 um) | the Metal3 tracks, at offset 0 from the die origin, fall on the straps of every row |
-| Metal3 tracks | pitch 0.42 um, offset 0 | the technology LEF's pitch, on which the straps lie. At the platform's 0.48 um the free track between two straps is off the grid in most rows, and a probe gave Metal2 spacing errors at the Y and Y_N pins |
+| Metal3 tracks | pitch 0.42 um, offset 0 | the technology LEF's pitch, on which the straps and the free tracks between them lie in every row. At the platform's 0.48 um most of those free tracks are off the grid. A probe gave Metal2 spacing errors at the Y and Y_N pins with 0.48 um tracks, but flq_first with its input columns also routed clean on them (112, 90, 64 and 0 violations) |
 | other tracks | the platform's | |
 | VDD and VSS | the platform's grid: Metal1 rails, TopMetal1 and TopMetal2 stripes at 75.6 um pitch, ring of 5 um on TopMetal1 and TopMetal2 | |
 | Metal3 stripes | 0.20 um, pitch 7.56 um, two sets a net: VST at 0.84 and 6.72 um, PC at 1.68 and 5.88 um, PC_N at 2.52 and 5.04 um from the core edge | pdngen lays them exactly over the straps of unflipped and flipped rows. It refuses Metal4 stripes over the cells' Metal3 pins alone (PDN-0112) |
