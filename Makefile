@@ -2,8 +2,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
 THREADS ?= $(shell nproc)
-export PDK_ROOT ?= /opt/pdk
-export FLOW_HOME ?= /opt/orfs/flow
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOCK_DIR ?= ../shared/lock
 SHELL := /bin/bash
@@ -38,6 +36,8 @@ blocks: second
 FIRST_CELLS = flq_bufn_1 flq_bufp_1 flq_xor2n_1 flq_and2n_1 flq_tap_1
 
 flq_first: cells
+	@[ -n "$(PDK_ROOT)" ] || { echo "make: PDK_ROOT is not set, so the kit's LEF and GDS can't be found" >&2; exit 1; }
+	@[ -n "$(FLOW_HOME)" ] || { echo "make: FLOW_HOME is not set, so the platform's layer map can't be found" >&2; exit 1; }
 	@rm -rf build/blocks/flq_first
 	@$(call openroad_step,flq_first,1_floorplan)
 	@$(call openroad_step,flq_first,2_pdn)

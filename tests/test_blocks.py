@@ -16,8 +16,17 @@ sys.path.insert(0, str(ROOT / "blocks" / "flow"))
 import gds  # noqa: E402
 
 BLOCK = ROOT / "blocks" / "flq_first"
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(", re.MULTILINE)
+
+
+def environment_path(name, *parts):
+    if name not in os.environ:
+        pytest.fail(f"{name} is not set, so the flow's inputs can't be found")
+    return pathlib.Path(os.environ[name], *parts)
+
+
+def kit_cells():
+    return environment_path("PDK_ROOT", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 
 
 def instances(text):
@@ -30,7 +39,7 @@ def first_release():
 
 
 def kit_macros():
-    return set(re.findall(r"^MACRO (\S+)", (KIT_CELLS / "lef" / "sg13g2_stdcell.lef").read_text(), re.MULTILINE))
+    return set(re.findall(r"^MACRO (\S+)", (kit_cells() / "lef" / "sg13g2_stdcell.lef").read_text(), re.MULTILINE))
 
 
 # NETLIST
@@ -62,7 +71,7 @@ def sizes(text):
 
 
 def test_utilisation_in_the_notes_matches_the_netlist_and_the_lefs():
-    areas = sizes((KIT_CELLS / "lef" / "sg13g2_stdcell.lef").read_text())
+    areas = sizes((kit_cells() / "lef" / "sg13g2_stdcell.lef").read_text())
     for cell in first_release():
         areas.update(sizes((ROOT / "lef" / f"{cell}.lef").read_text()))
     config = (BLOCK / "config.tcl").read_text()
@@ -129,9 +138,9 @@ def stream(tmp_path, with_tap_gds):
     layout, cell, _ = built("flq_tap_1")
     layout.write(str(tmp_path / "flq_tap_1.gds"))
     (tmp_path / "tiny.def").write_text(DEF)
-    gds_files = [str(KIT_CELLS / "gds" / "sg13g2_stdcell.gds")] + ([str(tmp_path / "flq_tap_1.gds")] if with_tap_gds else [])
-    lefs = [str(KIT_CELLS / "lef" / "sg13g2_tech.lef"), str(KIT_CELLS / "lef" / "sg13g2_stdcell.lef"), str(ROOT / "lef" / "flq_tap_1.lef")]
-    map_file = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "sg13g2.map"
+    gds_files = [str(kit_cells() / "gds" / "sg13g2_stdcell.gds")] + ([str(tmp_path / "flq_tap_1.gds")] if with_tap_gds else [])
+    lefs = [str(kit_cells() / "lef" / "sg13g2_tech.lef"), str(kit_cells() / "lef" / "sg13g2_stdcell.lef"), str(ROOT / "lef" / "flq_tap_1.lef")]
+    map_file = environment_path("FLOW_HOME", "platforms", "ihp-sg13g2", "sg13g2.map")
     gds.merge(str(tmp_path / "tiny.def"), lefs, gds_files, str(map_file), "tiny", str(tmp_path / "tiny.gds"))
     result = db.Layout()
     result.read(str(tmp_path / "tiny.gds"))

@@ -3,9 +3,9 @@ set block_dir $::env(BLOCK_DIR)
 set out_dir $::env(OUT_DIR)
 source $block_dir/config.tcl
 
-# Power-clock stripes: Metal3 over the cells' straps, at the unflipped and the flipped track of each net, measured
-# from the core edge; Metal4 columns across the rows join them. The Metal4 pitch of two rows, with the offset below,
-# keeps the Metal4 columns clear of the rail via stacks under the TopMetal1 columns.
+# Power-clock stripes lie on Metal3 over the cells' straps, at the unflipped and the flipped track of each net,
+# measured from the core edge. Metal4 columns across the rows join them. The Metal4 pitch of two rows, with the
+# offset below, keeps the Metal4 columns clear of the rail via stacks under the TopMetal1 columns.
 set strap_width 0.20
 set strap_pitch 7.56
 set strap_offsets {VST {0.84 6.72} PC {1.68 5.88} PC_N {2.52 5.04}}  ;# stripe centres

@@ -20,7 +20,7 @@ set area 0.0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
     set cell_area [expr {[$master getWidth] * [$master getHeight] / 1e6}]
-    if {[$master getName] in $fillers && ![string match "tap_*" [$inst getName]]} {
+    if {[$inst getSourceType] eq "DIST"} {
         incr fill
     } else {
         incr cells

@@ -1,5 +1,3 @@
-"""Stream out a routed block: its DEF with the LEFs, every cell replaced by its own GDS."""
-
 import argparse
 import os
 import re
@@ -9,6 +7,7 @@ import klayout.db as db
 
 
 def merge(def_file, lefs, gds_files, map_file, top, out):
+    """Read the DEF with the LEFs and replace every cell of a LEF macro by the cell of that name in the GDS files."""
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
     config.map_file = map_file
@@ -43,9 +42,9 @@ def merge(def_file, lefs, gds_files, map_file, top, out):
         raise SystemExit(f"gds: no GDS holds the cells {', '.join(missing)}")
 
     # ORPHANS
-    for index in list(layout.top_cells()):
-        if index.cell_index() != block.cell_index():
-            index.prune_cell()
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != block.cell_index():
+            cell.prune_cell()
     layout.write(out)
 
 

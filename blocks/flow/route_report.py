@@ -1,5 +1,3 @@
-"""Judge a routed block from the log of its routing step and the detailed router's violation report."""
-
 import argparse
 import re
 import sys

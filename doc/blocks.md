@@ -63,7 +63,7 @@ Every input that lies under a strap carries a Metal2 column to a free Metal3 tra
 
 ## Results
 
-Measured with `make` (THREADS = 8) on an 8-core machine on 2026-12-19, on the tree of this landing. The steps run again by hand with THREADS = 2 wrote the same DEF.
+Measured with `make` (THREADS = 8) on an 8-core machine on 2026-12-19, on the tree of this landing. The steps run again with THREADS = 2 wrote the same DEF.
 
 | figure | value |
 |---|---|
@@ -77,7 +77,7 @@ Measured with `make` (THREADS = 8) on an 8-core machine on 2026-12-19, on the tr
 | antenna violations (check_antennas) | 0 nets, 0 pins |
 | routed check of signoff/first.toml | PASS: 504 devices match in LVS, no DRC violation |
 
-The utilisation by hand: 16 x 32.659 + 4 x 29.030 + 4 x 36.288 + 4 x 39.917 + 4 x 3.629 um2 of QAPG cells and 8 x 7.258 + 4 x 5.443 + 4 x 14.515 um2 of kit cells make 1095.90 um2, which is 59.9 % of 40.32 x 45.36 um. tests/test_blocks.py counts the same from the netlist and the LEF sizes.
+The utilisation, counted from the cell sizes: 16 x 32.659 + 4 x 29.030 + 4 x 36.288 + 4 x 39.917 + 4 x 3.629 um2 of QAPG cells and 8 x 7.258 + 4 x 5.443 + 4 x 14.515 um2 of kit cells make 1095.90 um2, which is 59.9 % of 40.32 x 45.36 um. tests/test_blocks.py counts the same from the netlist and the LEF sizes.
 
 | step | wall (s), 8 threads | CPU (s), 8 threads | wall (s), 2 threads | CPU (s), 2 threads |
 |---|---|---|---|---|
