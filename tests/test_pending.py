@@ -59,8 +59,11 @@ def bench_text(bench, root):
     return "\n".join((root / path).read_text() for path in paths)
 
 
-def printed(figure, benches, root):
+def printed(figure, benches, root, rows=None):
     match = FIGURE.fullmatch(figure)
+    # Signoff gives a goal each row's worst corner value as spec.ROW, never a bench's own figure
+    if match and match[1] == "spec" and rows and match[2] in rows:
+        return printed(rows[match[2]], benches, root)
     if not match or match[1] not in benches:
         return False
     return re.search(rf"\b{re.escape(match[2])}\b", bench_text(benches[match[1]], root)) is not None
@@ -68,6 +71,7 @@ def printed(figure, benches, root):
 
 def unaccounted(name, configuration, keys, root=ROOT):
     benches = {bench["name"]: bench for bench in configuration.get("bench", [])}
+    rows = {row["name"]: row["figure"] for row in configuration.get("spec", [])}
     missing = []
     for row in configuration.get("spec", []):
         if f"{name}:spec:{row['name']}" not in keys and not printed(row["figure"], benches, root):
@@ -76,7 +80,7 @@ def unaccounted(name, configuration, keys, root=ROOT):
         figures = [".".join(parts) for parts in FIGURE.findall(goal.get("value", goal["figure"]))]
         if f"{name}:goals:{goal['figure']}" in keys:
             continue
-        if not figures or not all(printed(figure, benches, root) for figure in figures):
+        if not figures or not all(printed(figure, benches, root, rows) for figure in figures):
             missing.append(f"{name}:goals:{goal['figure']}")
     return missing
 
@@ -168,6 +172,19 @@ def test_a_goal_needs_a_bench_for_each_figure_of_its_formula(tmp_path):
     benches = '[[bench]]\nname = "tst_a"\ndeck = "tst.sp"\n'
     configuration = project(tmp_path, benches, "energy bench\n.meas tran energy_fj integ i(v1)\n")
     assert unaccounted("tst", configuration, {"tst:spec:swing_tst"}, tmp_path) == ["tst:goals:tst_ratio"]
+
+
+def test_a_goal_on_a_row_counts_when_the_row_is_printed(tmp_path):
+    benches = '[[bench]]\nname = "swing_tst"\ndeck = "tst.sp"\n[[goal]]\nfigure = "spec.swing_tst"\nmin = 95\n'
+    configuration = project(tmp_path, benches, "swing bench\n.meas tran pct max v(x)\n")
+    assert unaccounted("tst", configuration, {"tst:goals:tst_ratio"}, tmp_path) == []
+
+
+@pytest.mark.parametrize("figure", ["spec.swing_other", "spec.swing_tst"])
+def test_a_goal_on_a_missing_or_unprinted_row_is_found(tmp_path, figure):
+    benches = f'[[bench]]\nname = "swing_tst"\ndeck = "tst.sp"\n[[goal]]\nfigure = "{figure}"\nmin = 95\n'
+    configuration = project(tmp_path, benches, "swing bench\n.meas tran pct_low min v(x)\n")
+    assert f"tst:goals:{figure}" in unaccounted("tst", configuration, {"tst:goals:tst_ratio"}, tmp_path)
 
 
 def test_a_bench_whose_deck_is_missing_fails(tmp_path):

@@ -21,7 +21,6 @@ ACCOUNTS = {
 }
 COUNTED = {"net", "rising"}   # gross is printed beside net, never added to it
 SOURCE = re.compile(r"([a-z]+?)(\d+)$")
-RUN = re.compile(r"([a-z]+)_(\d+)mhz_([a-z_]+)$")
 
 
 class MeasureError(Exception):
@@ -108,7 +107,9 @@ def sources_of(columns):
 
 
 def check_periodic(columns, period, vdd):
-    """The first power clock or clock must repeat with the stated period, or the quarters mean nothing."""
+    """The first power clock or clock must rise through the middle of its swing once a period, at an eighth of the
+    period within a fortieth, where the trapezoid of equal quarters crosses it. Otherwise the quarters would be read
+    at the wrong times."""
     times = columns["time"]
     clocks = sorted(name for name in columns if re.fullmatch(r"v\((pc|clk)\d+\)", name))
     if not clocks:
@@ -116,14 +117,18 @@ def check_periodic(columns, period, vdd):
     clock = columns[clocks[0]]
     if max(clock) - min(clock) < 0.5 * vdd:
         raise MeasureError(f"{clocks[0]} swings less than half of VDD")
-    step = 0
-    while (step / 8 + 1) * period <= times[-1]:
-        here = interpolate(times, clock, step / 8 * period)
-        there = interpolate(times, clock, (step / 8 + 1) * period)
-        if abs(here - there) > 0.02 * vdd:
-            raise MeasureError(f"{clocks[0]} does not repeat every {period * 1e9:.3f} ns "
-                               f"({here:.3f} V and {there:.3f} V one period apart)")
-        step += 1
+    middle = (max(clock) + min(clock)) / 2
+    crossings = []
+    for index in range(1, len(times)):
+        before, after = clock[index - 1] - middle, clock[index] - middle
+        if before < 0 <= after:
+            crossings.append(times[index - 1] + (times[index] - times[index - 1]) * -before / (after - before))
+    whole = int(math.floor(times[-1] / period + 1e-9))
+    wanted = [(cycle + 0.125) * period for cycle in range(whole)]
+    found = [instant for instant in crossings if instant < whole * period]
+    if len(found) != len(wanted) or any(abs(a - b) > period / 40 for a, b in zip(found, wanted)):
+        raise MeasureError(f"{clocks[0]} does not rise through {middle:.3f} V once every {period * 1e9:.3f} ns at an "
+                           f"eighth of the period (rising at {', '.join(f'{t * 1e9:.3f}' for t in found[:6])} ns)")
 
 
 def quarter_energies(columns, period, warmup, vdd):
@@ -148,7 +153,8 @@ def quarter_energies(columns, period, warmup, vdd):
                 total = 0.0
                 for cycle in range(warmup, warmup + cycles):
                     start = (cycle + index / 4) * period
-                    stop = start + period / 4
+                    # the last quarter ends on the final sample, which rounding can put a femtosecond short
+                    stop = min((cycle + (index + 1) / 4) * period, times[-1])
                     if account == "net":
                         total += integrate(times, power, start, stop)
                     elif account == "gross":
@@ -196,7 +202,10 @@ def headline(figures, prefix, data):
     for megahertz in (100, 50):
         suffix = "" if megahertz == 100 else f"_{megahertz}mhz"
         for kind in data:
-            lines[f"{names[kind]}{suffix}_fj"] = figures[f"{prefix}_{megahertz}mhz_{kind}_energy_fj"]
+            run = f"{prefix}_{megahertz}mhz_{kind}"
+            if f"{run}_energy_fj" not in figures:
+                raise MeasureError(f"no figures of the run {run}")
+            lines[f"{names[kind]}{suffix}_fj"] = figures[f"{run}_energy_fj"]
     return lines
 
 
@@ -210,11 +219,16 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="default: SIGNOFF_VDD")
     args = parser.parse_args(argv)
 
-    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     data = args.data.split(",")
     try:
+        try:
+            vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a number") from None
         if not math.isfinite(vdd) or vdd <= 0:
             raise MeasureError("VDD is not given (--vdd or SIGNOFF_VDD)")
+        if args.stages < 1 or args.warmup < 0:
+            raise MeasureError("--stages must be at least 1 and --warmup not negative")
         if unknown := [kind for kind in data if kind not in ("toggle", "idle", "idle_ungated")]:
             raise MeasureError(f"unknown data case {unknown[0]}")
         runs = [(f"{args.prefix}_{megahertz}mhz_{kind}", megahertz) for megahertz in (100, 50) for kind in data]

@@ -1,0 +1,641 @@
+#!/usr/bin/env python3
+import argparse
+import ast
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import energy  # noqa: E402
+
+EPSILON_0 = 8.8541878176e-12
+MICRON = 1e-6                    # PSP's reference length and width
+CLOCK, CLOCK_N = "pc", "pc_n"
+HIGH_RAILS = {"vdd", "vst"}
+LOW_RAILS = {"vss"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$")
+SUFFIXED = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])(?![\w.])")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# RUNS
+FREQUENCY_MHZ = 100
+QUARTER = 2.5e-9
+CYCLES = 6
+WARMUP = 2
+
+
+class HandError(Exception):
+    pass
+
+
+# SPICE TEXT
+
+def spice_number(text):
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise HandError(f"'{text}' is not a number")
+    value = float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+    if not math.isfinite(value):
+        raise HandError(f"'{text}' is not finite")
+    return value
+
+
+def logical_lines(text):
+    """Lines with their continuations joined and comments dropped, as (first line number, text)."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise HandError(f"line {number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def split_parameters(text):
+    """{name: value text} of every name=value pair, quoted or braced values kept whole."""
+    return {name.lower(): value for name, value in
+            re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s=]+)", text)}
+
+
+def evaluate(text, lookup):
+    """A parameter expression of the kit's model files, names resolved through lookup(name)."""
+    expression = text.strip()
+    if expression[:1] + expression[-1:] in ("''", "{}", '""'):
+        expression = expression[1:-1]
+    expression = SUFFIXED.sub(lambda match: repr(float(match.group(1)) * SCALE[match.group(2)]),
+                              expression.lower())
+    try:
+        tree = ast.parse(expression.strip(), mode="eval")
+    except SyntaxError:
+        raise HandError(f"can't evaluate '{text}'") from None
+
+    functions = {"max": max, "min": min, "abs": abs, "sqrt": math.sqrt}
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+                 ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            value = lookup(node.id)
+            if value is None:
+                raise HandError(f"'{text}' names {node.id}, which is not given")
+            return value
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = walk(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in functions \
+                and not node.keywords:
+            return functions[node.func.id](*[walk(argument) for argument in node.args])
+        raise HandError(f"can't evaluate '{text}'")
+
+    try:
+        value = walk(tree)
+    except (ArithmeticError, ValueError, TypeError):
+        raise HandError(f"can't evaluate '{text}'") from None
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise HandError(f"'{text}' is not a finite number")
+    return value
+
+
+# EXTRACTED NETLIST
+
+class Device:
+    def __init__(self, name, nets, model, parameters):
+        self.name = name
+        self.drain, self.gate, self.source, self.bulk = nets
+        self.model = model
+        self.parameters = parameters
+
+    @property
+    def channel(self):
+        return (self.drain, self.source)
+
+
+class Netlist:
+    def __init__(self, cell, ports, devices, capacitors):
+        self.cell = cell
+        self.ports = ports
+        self.devices = devices
+        self.capacitors = capacitors   # [(name, net, net, farads)]
+
+    def device_nets(self):
+        found = set()
+        for device in self.devices:
+            found.update((device.drain, device.gate, device.source, device.bulk))
+        return found
+
+    def nets(self):
+        return self.device_nets() | set(self.ports)
+
+    def coupled(self, net):
+        """(other net, farads) of every capacitor on net."""
+        pairs = []
+        for name, first, second, farads in self.capacitors:
+            if net in (first, second) and first != second:
+                pairs.append((second if first == net else first, farads))
+        return pairs
+
+    def check_known(self, net):
+        if net not in self.nets():
+            raise HandError(f"{self.cell}: net {net} is on no device and no port")
+
+
+def read_netlist(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"{path}: no such netlist")
+    ports, devices, capacitors, ended = None, [], [], False
+    for number, line in logical_lines(path.read_text()):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+                ports = [field.lower() for field in fields[2:] if "=" not in field]
+        elif keyword == ".ends":
+            ended = True
+            break
+        elif keyword[0] == "x":
+            positional = [field for field in fields if "=" not in field]
+            if len(positional) != 6:
+                raise HandError(f"{path.name}:{number}: {fields[0]} is not a four-terminal device")
+            try:
+                parameters = {name: spice_number(value) for name, value in split_parameters(line).items()}
+            except HandError as error:
+                raise HandError(f"{path.name}:{number}: {error}") from None
+            devices.append(Device(fields[0], [field.lower() for field in positional[1:5]], positional[5].lower(),
+                                  parameters))
+        elif keyword[0] == "c":
+            if len(fields) != 4:
+                raise HandError(f"{path.name}:{number}: capacitor line '{line}' is not NAME NET NET VALUE")
+            try:
+                farads = spice_number(fields[3])
+            except HandError as error:
+                raise HandError(f"{path.name}:{number}: capacitor {fields[0]}: {error}") from None
+            if farads <= 0:
+                raise HandError(f"{path.name}:{number}: capacitor {fields[0]} is not positive")
+            capacitors.append((fields[0], fields[1].lower(), fields[2].lower(), farads))
+        else:
+            raise HandError(f"{path.name}:{number}: '{fields[0]}' is neither a device nor a capacitor")
+    if ports is None:
+        raise HandError(f"{path.name}: no subcircuit {cell}")
+    if not ended:
+        raise HandError(f"{path.name}: subcircuit {cell} has no .ends")
+    netlist = Netlist(cell, ports, devices, capacitors)
+    for _, first, second, _ in capacitors:
+        netlist.check_known(first)
+        netlist.check_known(second)
+    return netlist
+
+
+# KIT MODELS
+
+class Kit:
+    """The .param values, subcircuits and model cards that a corner header brings in."""
+
+    def __init__(self, header):
+        header = Path(header)
+        if not header.is_file():
+            raise HandError(f"{header}: no such header")
+        self.parameters = {}
+        self.subcircuits = {}
+        self.cards = {}
+        self._values = {}
+        self._read = set()
+        self.read(header, None)
+
+    def read(self, path, section):
+        if (path, section) in self._read:
+            return
+        self._read.add((path, section))
+        if not path.is_file():
+            raise HandError(f"{path}: no such model file")
+        lines = [line for _, line in logical_lines(path.read_text(errors="replace"))]
+        if section is not None:
+            lines = self._section(path, lines, section)
+
+        index = 0
+        while index < len(lines):
+            fields = lines[index].split()
+            keyword = fields[0].lower()
+            if keyword == ".param":
+                self.parameters.update(split_parameters(lines[index][len(fields[0]):]))
+            elif keyword == ".include" and len(fields) == 2:
+                self.read(path.parent / fields[1].strip("'\""), None)
+            elif keyword == ".lib" and len(fields) == 3:
+                self.read(path.parent / fields[1].strip("'\""), fields[2])
+            elif keyword == ".model":
+                if len(fields) < 3:
+                    raise HandError(f"{path.name}: model line '{lines[index][:40]}' has no name and type")
+                self.cards[fields[1].lower()] = split_parameters(" ".join(fields[3:]))
+            elif keyword == ".subckt" and len(fields) > 1:
+                header, body = lines[index], []
+                index += 1
+                while index < len(lines) and lines[index].split()[0].lower() != ".ends":
+                    body.append(lines[index])
+                    index += 1
+                self.subcircuits[fields[1].lower()] = (path, split_parameters(header), body)
+            index += 1
+
+    @staticmethod
+    def _section(path, lines, section):
+        def opens(line):
+            fields = line.split()
+            return len(fields) == 2 and fields[0].lower() == ".lib" and fields[1].lower() == section.lower()
+
+        start = next((index for index, line in enumerate(lines) if opens(line)), None)
+        if start is None:
+            raise HandError(f"{path.name}: no section {section}")
+        for index in range(start + 1, len(lines)):
+            if lines[index].split()[0].lower() == ".endl":
+                return lines[start + 1:index]
+        raise HandError(f"{path.name}: section {section} has no .endl")
+
+    def value(self, name):
+        name = name.lower()
+        if name not in self._values:
+            if name not in self.parameters:
+                raise HandError(f"no parameter {name} in the corner's model files")
+            self._values[name] = math.nan
+            try:
+                self._values[name] = evaluate(self.parameters[name], self.value)
+            except HandError:
+                del self._values[name]
+                raise
+        if math.isnan(self._values[name]):
+            raise HandError(f"parameter {name} refers to itself")
+        return self._values[name]
+
+    def device(self, device):
+        """The model card of a kit device and the names its expressions see: the instance over the defaults."""
+        if device.model not in self.subcircuits:
+            raise HandError(f"{device.name}: no subcircuit {device.model} in the corner's model files")
+        path, defaults, body = self.subcircuits[device.model]
+        for line in body:
+            fields = line.split()
+            if fields[0].lower() == ".include" and len(fields) == 2:
+                self.read(path.parent / fields[1].strip("'\""), None)
+        # The kit's subcircuit picks its card in .if branches on rfmode and as. Every branch names the same
+        # card for rfmode = 0, so the first device line of the body is taken.
+        cards = [line.split()[5].lower() for line in body if line[0].lower() == "n" and len(line.split()) > 5]
+        if not cards or cards[0] not in self.cards:
+            raise HandError(f"{device.model}: no model card found for its device line")
+        try:
+            scope = {name: spice_number(value) for name, value in defaults.items()}
+        except HandError as error:
+            raise HandError(f"{device.model}: {error}") from None
+        scope.update(device.parameters)
+        return Card(device, cards[0], self.cards[cards[0]], scope, self)
+
+
+class Card:
+    def __init__(self, device, name, expressions, scope, kit):
+        self.device = device
+        self.name = name
+        self.expressions = expressions
+        self.scope = scope
+        self.kit = kit
+
+    def lookup(self, name):
+        return self.scope[name] if name in self.scope else self.kit.value(name)
+
+    def __getitem__(self, name):
+        if name not in self.expressions:
+            raise HandError(f"model card {self.name} has no parameter {name}")
+        return evaluate(self.expressions[name], self.lookup)
+
+    def instance(self, name):
+        if name not in self.scope:
+            raise HandError(f"{self.device.name}: no instance parameter {name}")
+        return self.scope[name]
+
+
+class Capacitances:
+    """Gate and junction capacitances of one device as PSP 103.6 forms them from its card (SWGEO = 1)."""
+
+    def __init__(self, card):
+        self.card = card
+        for switch, wanted in (("swgeo", 1), ("swjunasym", 0)):
+            if card[switch] != wanted:
+                raise HandError(f"{card.name}: {switch} = {card[switch]:g}; only {wanted} is covered")
+        self.kind = {1: "nmos", -1: "pmos"}.get(round(card["type"]))
+        if self.kind is None:
+            raise HandError(f"{card.name}: type is neither +1 nor -1")
+
+        fingers = card.instance("ng")
+        length = card.instance("l")
+        width = card.instance("w") / fingers
+        self.multiplier = card.instance("m") * fingers
+        inverse_length, inverse_width = MICRON / length, MICRON / width
+        length_offset = card["lvaro"] * (1 + card["lvarl"] * inverse_length) * (1 + card["lvarw"] * inverse_width)
+        width_offset = card["wvaro"] * (1 + card["wvarl"] * inverse_length) * (1 + card["wvarw"] * inverse_width)
+        self.width_effective = max(width + width_offset - 2 * card["wot"], 1e-9)
+        length_cv = max(length + length_offset - 2 * card["lap"] + card["dlq"], 1e-9)
+        width_cv = max(width + width_offset - 2 * card["wot"] + card["dwq"], 1e-9)
+        gate_length_cv = max(length + length_offset + card["dlq"], 1e-9)
+        gate_width_cv = max(width + width_offset + card["dwq"], 1e-9)
+
+        permittivity = EPSILON_0 * card["epsroxo"]
+        self.oxide = permittivity * width_cv * length_cv / card["toxo"] * self.multiplier
+        overlap = permittivity * width_cv * card["lov"] / card["toxovo"]
+        fringe = card["cfrw"] * gate_width_cv / MICRON
+        self.overlap = (overlap + fringe) * self.multiplier          # each of source and drain
+        self.gate_bulk = card["cgbovl"] * gate_length_cv / MICRON * self.multiplier
+
+    def junction_charge(self, terminal, reverse_from, reverse_to):
+        """Charge that moves as the reverse bias of the source or drain junction goes between two voltages."""
+        card = self.card
+        if card["swjuncap"] != 3:
+            raise HandError(f"{card.name}: swjuncap = {card['swjuncap']:g}; only 3 is covered")
+        area_name, perimeter_name = ("as", "ps") if terminal == "source" else ("ad", "pd")
+        fingers = card.instance("ng")
+        area = card.instance(area_name) / fingers
+        perimeter = card.instance(perimeter_name) / fingers
+        if area <= 0 or perimeter <= 0:
+            raise HandError(f"{card.device.name}: {area_name} and {perimeter_name} must be given")
+        # JUNCAP2 at its reference temperature: bottom, STI edge and gate edge (SWJUNCAP = 3 takes the gate
+        # edge out of the perimeter)
+        parts = ((area, "bot"), (max(perimeter - self.width_effective, 0.0), "sti"), (self.width_effective, "gat"))
+        if min(reverse_from, reverse_to) < 0:
+            raise HandError(f"{card.device.name}: the {terminal} junction would be forward biased")
+        total = 0.0
+        for size, part in parts:
+            zero_bias, built_in, grading = card[f"cjor{part}"], card[f"vbir{part}"], card[f"p{part}"]
+
+            def depletion(reverse):
+                return zero_bias * built_in / (1 - grading) * ((1 + reverse / built_in) ** (1 - grading) - 1)
+
+            total += size * abs(depletion(reverse_to) - depletion(reverse_from))
+        return total * self.multiplier
+
+
+# ESTIMATES
+
+def followers(netlist, net):
+    """Nets one channel away from net."""
+    found = set()
+    for device in netlist.devices:
+        if net in device.channel:
+            found.update(other for other in device.channel if other != net)
+    return found
+
+
+def channel_share(kind, device):
+    """Share of the cycles in which a PC_N-gated channel conducts at one end of the PC_N edge."""
+    shares = []
+    for net in device.channel:
+        if net == CLOCK:
+            shares.append(1.0)
+        elif net in HIGH_RAILS:
+            shares.append(1.0 if kind == "pmos" else 0.0)
+        elif net in LOW_RAILS:
+            shares.append(1.0 if kind == "nmos" else 0.0)
+        else:
+            shares.append(0.5)   # a data net is high in half the cycles of a toggling input
+    return max(shares)
+
+
+def pcn_estimate(netlist, kit, vdd):
+    """{term: coulombs} that the PC_N source delivers while PC_N rises by vdd, and the count of PC_N gates."""
+    for port in (CLOCK, CLOCK_N):
+        if port not in netlist.ports:
+            raise HandError(f"{netlist.cell}: no port {port.upper()}")
+    if CLOCK_N not in netlist.device_nets() and not netlist.coupled(CLOCK_N):
+        raise HandError(f"{netlist.cell}: PC_N is on no device and no capacitor")
+    if charged := sorted(followers(netlist, CLOCK_N)):
+        raise HandError(f"{netlist.cell}: {', '.join(charged)} is charged through a channel from PC_N, "
+                        "which the estimate does not cover")
+
+    # Motion of each net while PC_N rises, in units of vdd. The evaluated nets reach PC through one channel
+    # and the high one follows PC down, so each moves by half a swing over a toggling input.
+    motion = {net: -0.5 for net in followers(netlist, CLOCK) if net not in netlist.ports}
+    motion.update({CLOCK: -1.0, CLOCK_N: 1.0})
+
+    def swing(net):
+        netlist.check_known(net)
+        return (1.0 - motion.get(net, 0.0)) * vdd
+
+    terms = {"oxide": 0.0, "overlap": 0.0, "wiring_pc": 0.0, "wiring": 0.0}
+    gates = [device for device in netlist.devices if device.gate == CLOCK_N]
+    for device in gates:
+        capacitances = Capacitances(kit.device(device))
+        # A channel that conducts at either end of the edge takes the oxide capacitance over the whole swing.
+        # One that never conducts takes none, its depletion charge to the well being left out.
+        terms["oxide"] += capacitances.oxide * channel_share(capacitances.kind, device) * vdd
+        terms["overlap"] += sum(capacitances.overlap * swing(net) for net in device.channel)
+        terms["overlap"] += capacitances.gate_bulk * swing(device.bulk)
+    for net, farads in netlist.coupled(CLOCK_N):
+        terms["wiring_pc" if net == CLOCK else "wiring"] += farads * swing(net)
+    return terms, len(gates)
+
+
+def output_capacitance(netlist, kit, output, supply, rails):
+    """Capacitance that the static supply charges, once a rising edge, on output."""
+    if output not in netlist.ports:
+        raise HandError(f"{netlist.cell}: no port {output.upper()}")
+    drivers = [device for device in netlist.devices if output in device.channel]
+    if not drivers:
+        raise HandError(f"{netlist.cell}: output {output.upper()} is on no device")
+
+    # The driving gate moves against the output during the edge, but it stands at the same voltage when the
+    # pull-up turns on and when it turns off a period later. Over whole periods every coupling counts once.
+    farads = 0.0
+    for net, capacitance in netlist.coupled(output):
+        netlist.check_known(net)
+        farads += capacitance
+    for device in drivers:
+        capacitances = Capacitances(kit.device(device))
+        if device.bulk not in rails:
+            raise HandError(f"{device.name}: bulk {device.bulk} is not a rail")
+        sign = 1.0 if capacitances.kind == "nmos" else -1.0
+        bulk = rails[device.bulk]
+        for terminal in ("drain", "source"):
+            if getattr(device, terminal) == output:
+                charge = capacitances.junction_charge(terminal, sign * (0.0 - bulk), sign * (supply - bulk))
+                farads += charge / supply + capacitances.overlap
+    for device in netlist.devices:
+        if device.gate == output:
+            capacitances = Capacitances(kit.device(device))
+            farads += capacitances.oxide + capacitances.overlap * sum(net != output for net in device.channel)
+    return farads
+
+
+# BENCH
+
+DECK = Template("""\
+flq hand check of ${cell}: PC_N charge and VST energy of one output edge
+
+.include ${header}
+.include ${netlist}
+
+.param tq=${quarter} per={4*tq} tin=50p cload=${load} toggle=1
+
+* POWER CLOCK
+Vpc1 pc1 0 PULSE(0 {vdd} 0 {tq} {tq} {tq} {4*tq})
+Vpcn1 pcn1 0 PULSE({vdd} 0 0 {tq} {tq} {tq} {4*tq})
+
+* STATIC SUPPLIES
+Vvst1 vst1 0 {vdd}
+Vvdd1 vdd1 0 {vdd}
+
+* INPUT DATA
+* A changes in the middle of the low quarter, every cycle when toggle = 1.
+VA a 0 PULSE(0 {vdd*toggle} {3.5*tq} {tin} {tin} {per-tin} {2*per})
+VAN a_n 0 PULSE({vdd} {vdd*(1-toggle)} {3.5*tq} {tin} {tin} {per-tin} {2*per})
+
+* CELL AND LOADS
+X1 ${ports} ${cell}
+Cy y 0 {cload}
+Cyn y_n 0 {cload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pc1) v(pcn1) v(vst1) i(vpcn1) i(vvst1)
+alterparam toggle=1
+reset
+tran 10p ${stop} 0 25p
+wrdata hand_${frequency}mhz_toggle.dat v(pc1) v(pcn1) v(vst1) i(vpcn1) i(vvst1)
+alterparam toggle=0
+reset
+tran 10p ${stop} 0 25p
+wrdata hand_${frequency}mhz_idle.dat v(pc1) v(pcn1) v(vst1) i(vpcn1) i(vvst1)
+.endc
+.end
+""")
+DECK_NETS = {"y": "y", "y_n": "y_n", "a": "a", "a_n": "a_n", "pc": "pc1", "pc_n": "pcn1", "vst": "vst1",
+             "vdd": "vdd1", "vss": "0"}
+NGSPICE_ERROR = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|doanalyses", re.I | re.M)
+
+
+def write_deck(folder, netlist, header, netlist_path, load):
+    if unknown := [port for port in netlist.ports if port not in DECK_NETS]:
+        raise HandError(f"{netlist.cell}: port {unknown[0].upper()} has no net in the deck")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise HandError("PDK_ROOT is not set, so the kit's OSDI models can't be loaded")
+    osdi = [Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / name for name in OSDI]
+    if missing := [path for path in osdi if not path.is_file()]:
+        raise HandError(f"{missing[0]}: no such OSDI model")
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "hand.sp").write_text(DECK.substitute(
+        cell=netlist.cell, header=Path(header).resolve(), netlist=Path(netlist_path).resolve(),
+        quarter=f"{QUARTER:g}", load=f"{load:g}", stop=f"{CYCLES * 4 * QUARTER:g}", frequency=FREQUENCY_MHZ,
+        ports=" ".join(DECK_NETS[port] for port in netlist.ports)))
+
+
+def simulate(folder, ngspice):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "hand.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise HandError(f"ngspice exited with {result.returncode}, see ngspice.log")
+    if match := NGSPICE_ERROR.search(log):
+        raise HandError(f"ngspice: '{match.group(0).strip()}', see ngspice.log")
+
+
+def measure(folder, data, vdd):
+    """PC_N charge a cycle (C) while PC_N rises, and VST energy a cycle (J), of one run."""
+    columns = energy.read_waveforms(Path(folder) / f"hand_{FREQUENCY_MHZ}mhz_{data}.dat")
+    stop = CYCLES * 4 * QUARTER
+    if columns["time"][-1] < stop - 1e-12:
+        raise HandError(f"the {data} run ends at {columns['time'][-1] * 1e9:.3f} ns, short of {stop * 1e9:g} ns")
+    energies, cycles = energy.quarter_energies(columns, 4 * QUARTER, WARMUP, vdd)
+    if cycles % 2:
+        raise HandError(f"{cycles} cycles counted; an even count gives both outputs the same number of edges")
+    charge = sum(value for (source, account, _), value in energies.items()
+                 if source == "pcn1" and account == "rising") / vdd
+    supply = sum(value for (source, account, _), value in energies.items() if source == "vst1" and account == "net")
+    return charge, supply, cycles
+
+
+def estimates(netlist, kit, vdd, load):
+    terms, gates = pcn_estimate(netlist, kit, vdd)
+    rails = {"vss": 0.0, "vdd": vdd, "vst": vdd}
+    own = [output_capacitance(netlist, kit, output, vdd, rails) for output in ("y", "y_n")]
+    if sum(terms.values()) <= 0:
+        raise HandError("the PC_N estimate is not positive")
+    return {
+        "pcn_estimate_fc": sum(terms.values()) * 1e15,
+        "pcn_gates": gates,
+        "pcn_oxide_fc": terms["oxide"] * 1e15,
+        "pcn_overlap_fc": terms["overlap"] * 1e15,
+        "pcn_wiring_pc_fc": terms["wiring_pc"] * 1e15,
+        "pcn_wiring_fc": terms["wiring"] * 1e15,
+        "vst_load_ff": load * 1e15,
+        "vst_own_y_ff": own[0] * 1e15,
+        "vst_own_y_n_ff": own[1] * 1e15,
+        # one rising edge a cycle of a toggling input, on Y and Y_N in turn
+        "vst_estimate_fj": (load + sum(own) / len(own)) * vdd ** 2 * 1e15,
+    }
+
+
+def measured(folder, vdd):
+    charge, toggle_energy, cycles = measure(folder, "toggle", vdd)
+    _, idle_energy, _ = measure(folder, "idle", vdd)
+    # The holding inverters leak as much with idle data as with toggling data, and no edge causes it
+    return {
+        "pcn_charge_fc": charge * 1e15,
+        "vst_toggle_fj": toggle_energy * 1e15,
+        "vst_idle_fj": idle_energy * 1e15,
+        "vst_edge_fj": (toggle_energy - idle_energy) * 1e15,
+        "hand_cycles": cycles,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PC_N charge and VST edge energy of one cell against estimates "
+                                                 "from its extracted netlist and the kit's model cards")
+    parser.add_argument("--cell", default="flq_bufn_1")
+    parser.add_argument("--load-ff", type=float, default=10.0, help="load on each of Y and Y_N")
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(argv)
+
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise HandError(f"{missing[0]} is not set")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        if not folder.is_dir():
+            raise HandError(f"{folder}: no such run folder")
+        vdd = spice_number(os.environ["SIGNOFF_VDD"])
+        if vdd <= 0:
+            raise HandError("SIGNOFF_VDD is not positive")
+        netlist = read_netlist(os.environ["SIGNOFF_NETLIST"], args.cell)
+        kit = Kit(os.environ["SIGNOFF_HEADER"])
+        load = args.load_ff * 1e-15
+        results = estimates(netlist, kit, vdd, load)
+        write_deck(folder, netlist, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], load)
+        simulate(folder, args.ngspice)
+        results.update(measured(folder, vdd))
+        results["pcn_ratio"] = results["pcn_charge_fc"] / results["pcn_estimate_fc"]
+        results["vst_ratio"] = results["vst_edge_fj"] / results["vst_estimate_fj"]
+    except (HandError, energy.MeasureError) as error:
+        print(f"hand: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,311 @@
+import math
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches" / "stage"))
+import hand  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "stage"
+CELL = CASES / "hand_cell.spice"
+VDD = 1.2
+RAILS = {"vss": 0.0, "vdd": VDD, "vst": VDD}
+
+
+def header(folder, section="mos_tt"):
+    path = folder / "header.spice"
+    path.write_text(f"* stand-in corner\n.lib {CASES / 'kit' / 'corner.lib'} {section}\n.temp 25\n.param vdd={VDD}\n")
+    return path
+
+
+def netlist(folder, text=None):
+    if text is None:
+        return hand.read_netlist(CELL, "flq_bufn_1")
+    path = folder / "cell.spice"
+    path.write_text(text)
+    return hand.read_netlist(path, "flq_bufn_1")
+
+
+def edited(old, new):
+    text = CELL.read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.fixture
+def kit(tmp_path):
+    return hand.Kit(header(tmp_path))
+
+
+# NUMBERS AND EXPRESSIONS
+
+@pytest.mark.parametrize("text, value", [("57f", 57e-15), ("0.102p", 0.102e-12), ("1.63e-18", 1.63e-18),
+                                         ("0.3u", 0.3e-6), ("1meg", 1e6), ("2", 2.0), ("-1.5m", -1.5e-3)])
+def test_spice_numbers(text, value):
+    assert hand.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1.2.3", "two", "nan", "1e999"])
+def test_garbled_number_fails(text):
+    with pytest.raises(hand.HandError):
+        hand.spice_number(text)
+
+
+def test_expressions_see_the_names_they_are_given():
+    names = {"pre_layout": 0.0, "ng": 2.0}
+    assert hand.evaluate("'2.5254e-08 -((1-pre_layout)*8.85e-09 ) '", names.get) == pytest.approx(1.6404e-8)
+    assert hand.evaluate("'1e-16 / ng'", names.get) == pytest.approx(5e-17)
+    assert hand.evaluate("{0.35u*2}", names.get) == pytest.approx(0.7e-6)
+
+
+@pytest.mark.parametrize("text", ["'ng<3 ? 4e-08 : 0'", "'__import__(1)'", "'1/(ng-2)'"])
+def test_expression_that_cannot_be_evaluated_fails(text):
+    with pytest.raises(hand.HandError):
+        hand.evaluate(text, {"ng": 2.0}.get)
+
+
+# PC_N ESTIMATE
+
+def test_known_pcn_estimate(kit):
+    terms, gates = hand.pcn_estimate(netlist(None), kit, VDD)
+    assert gates == 1
+    # XT1: 10 fF of oxide, conducting in half the cycles
+    assert terms["oxide"] == pytest.approx(10e-15 * 0.5 * VDD, rel=1e-9)
+    # 0.1 fF overlap and 0.05 fF fringe a side, eval follows PC (1.5 swings), held stands still
+    assert terms["overlap"] == pytest.approx(0.15e-15 * (1.5 + 1.0) * VDD + 0.02e-15 * VDD, rel=1e-9)
+    assert terms["wiring_pc"] == pytest.approx(1e-15 * 2 * VDD, rel=1e-9)
+    assert terms["wiring"] == pytest.approx((2e-15 + 1.5e-15 + 1e-15) * VDD, rel=1e-9)
+    assert sum(terms.values()) == pytest.approx(14.274e-15, rel=1e-9)
+
+
+def test_coupling_to_pc_counts_with_its_swing(tmp_path, kit):
+    before, _ = hand.pcn_estimate(netlist(None), kit, VDD)
+    after, _ = hand.pcn_estimate(netlist(tmp_path, edited("Cw0 PC_N PC 1f", "Cw0 PC_N PC 3f")), kit, VDD)
+    assert after["wiring_pc"] - before["wiring_pc"] == pytest.approx(2e-15 * 2 * VDD, rel=1e-9)
+    assert after["wiring"] == before["wiring"]
+
+
+def test_coupling_to_a_pc_follower_counts_one_and_a_half_swings(tmp_path, kit):
+    before, _ = hand.pcn_estimate(netlist(None), kit, VDD)
+    after, _ = hand.pcn_estimate(netlist(tmp_path, edited("Cw2 PC_N eval 1f", "Cw2 PC_N held 1f")), kit, VDD)
+    assert before["wiring"] - after["wiring"] == pytest.approx(1e-15 * 0.5 * VDD, rel=1e-9)
+
+
+def test_oxide_follows_the_corner_section(tmp_path):
+    typical, _ = hand.pcn_estimate(netlist(None), hand.Kit(header(tmp_path)), VDD)
+    slow, _ = hand.pcn_estimate(netlist(None), hand.Kit(header(tmp_path, "mos_ss")), VDD)
+    assert slow["oxide"] == pytest.approx(typical["oxide"] / 2, rel=1e-9)
+
+
+def test_a_gate_with_its_channel_on_a_static_rail(tmp_path, kit):
+    held_on_vss = edited("XT1 held PC_N eval VDD", "XT1 VSS PC_N eval VDD")
+    terms, _ = hand.pcn_estimate(netlist(tmp_path, held_on_vss), kit, VDD)
+    assert terms["oxide"] == pytest.approx(10e-15 * 0.5 * VDD, rel=1e-9)
+    on_vst = edited("XT1 held PC_N eval VDD", "XT1 VST PC_N VSS VDD")
+    terms, _ = hand.pcn_estimate(netlist(tmp_path, on_vst), kit, VDD)
+    assert terms["oxide"] == pytest.approx(10e-15 * VDD, rel=1e-9)
+    on_vss = edited("XT1 held PC_N eval VDD", "XT1 VSS PC_N VSS VDD")
+    terms, _ = hand.pcn_estimate(netlist(tmp_path, on_vss), kit, VDD)
+    assert terms["oxide"] == 0
+
+
+def test_no_gate_on_pc_n_leaves_the_wiring(tmp_path, kit):
+    terms, gates = hand.pcn_estimate(netlist(tmp_path, edited("XT1 held PC_N eval", "XT1 held PC eval")), kit, VDD)
+    assert gates == 0
+    assert terms["oxide"] == terms["overlap"] == 0
+    assert terms["wiring_pc"] + terms["wiring"] == pytest.approx((2 + 2 + 1.5 + 1) * 1e-15 * VDD, rel=1e-9)
+
+
+def test_pc_n_on_nothing_fails(tmp_path, kit):
+    text = edited("XT1 held PC_N eval", "XT1 held PC eval")
+    text = "\n".join(line for line in text.splitlines() if "PC_N " not in line or line.startswith(".subckt"))
+    with pytest.raises(hand.HandError, match="PC_N is on no device"):
+        hand.pcn_estimate(netlist(tmp_path, text), kit, VDD)
+
+
+def test_a_net_charged_from_pc_n_fails(tmp_path, kit):
+    text = edited("Cw5 Y_N VSS 0.5f", "Cw5 Y_N VSS 0.5f\nXK1 PC_N held keep VDD tst_pmos w=1u l=1u")
+    with pytest.raises(hand.HandError, match="charged through a channel"):
+        hand.pcn_estimate(netlist(tmp_path, text), kit, VDD)
+
+
+# OUTPUT ESTIMATE
+
+def test_known_output_capacitance(kit):
+    # JUNCAP2 with P = 0.5 and VBIR = 1 V: charge 2 * C0 * (sqrt(1 + V) - 1) over a reverse bias of V
+    junction = (1.0 + 3 * 0.1 + 1 * 0.2) * 1e-15 * 2 * (math.sqrt(1 + VDD) - 1) / VDD
+    expected = 1e-15 + 2 * (junction + 0.15e-15)
+    assert hand.output_capacitance(netlist(None), kit, "y", VDD, RAILS) == pytest.approx(expected, rel=1e-9)
+    assert hand.output_capacitance(netlist(None), kit, "y_n", VDD, RAILS) == pytest.approx(expected - 0.5e-15,
+                                                                                         rel=1e-9)
+
+
+def test_output_with_no_device_fails(tmp_path, kit):
+    text = "\n".join(line for line in CELL.read_text().splitlines() if not line.startswith(("XO1", "XO2")))
+    with pytest.raises(hand.HandError, match="output Y is on no device"):
+        hand.output_capacitance(netlist(tmp_path, text), kit, "y", VDD, RAILS)
+
+
+def test_junction_without_area_fails(tmp_path, kit):
+    text = edited("XO1 Y held VST VDD tst_pmos w=1u l=1u ad=1p pd=4u", "XO1 Y held VST VDD tst_pmos w=1u l=1u")
+    with pytest.raises(hand.HandError, match="ad and pd must be given"):
+        hand.output_capacitance(netlist(tmp_path, text), kit, "y", VDD, RAILS)
+
+
+# GARBLED AND MISSING INPUTS
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(hand.HandError, match="no such netlist"):
+        hand.read_netlist(tmp_path / "absent.spice", "flq_bufn_1")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(hand.HandError, match="no subcircuit flq_bufp_1"):
+        hand.read_netlist(CELL, "flq_bufp_1")
+
+
+@pytest.mark.parametrize("line", ["Cw1 PC_N VSS", "Cw1 PC_N VSS 2x?", "Cw1 PC_N VSS two", "Cw1 PC_N VSS -2f",
+                                  "Cw1 PC_N VSS 2f 3f", "Cw1 PC_N VSS 0"])
+def test_garbled_capacitor_line_fails(tmp_path, line):
+    with pytest.raises(hand.HandError, match="Cw1|capacitor"):
+        netlist(tmp_path, edited("Cw1 PC_N VSS 2f", line))
+
+
+@pytest.mark.parametrize("line", ["R1 PC_N VSS 10", "XT2 held PC_N tst_pmos w=1u", "XT2 a b c d tst_pmos w=fast"])
+def test_unread_element_fails(tmp_path, line):
+    with pytest.raises(hand.HandError):
+        netlist(tmp_path, edited("Cw1 PC_N VSS 2f", line))
+
+
+def test_a_net_with_no_device_fails(tmp_path):
+    with pytest.raises(hand.HandError, match="net floating is on no device"):
+        netlist(tmp_path, edited("Cw1 PC_N VSS 2f", "Cw1 PC_N floating 2f"))
+
+
+def test_unended_subcircuit_fails(tmp_path):
+    with pytest.raises(hand.HandError, match="no .ends"):
+        netlist(tmp_path, edited(".ends flq_bufn_1", ""))
+
+
+def test_missing_model_parameter_fails(tmp_path):
+    kit_folder = tmp_path / "kit"
+    kit_folder.mkdir()
+    for name in ("corner.lib", "tst_mod.lib"):
+        (kit_folder / name).write_text((CASES / "kit" / name).read_text())
+    parameters = (CASES / "kit" / "tst_parm.lib").read_text()
+    (kit_folder / "tst_parm.lib").write_text(parameters.replace("epsroxo = 3.9 toxo", "epsroxo = 3.9 tox"))
+    (tmp_path / "header.spice").write_text(f".lib {kit_folder / 'corner.lib'} mos_tt\n")
+    with pytest.raises(hand.HandError, match="has no parameter toxo"):
+        hand.pcn_estimate(netlist(None), hand.Kit(tmp_path / "header.spice"), VDD)
+
+
+def test_missing_corner_parameter_fails(tmp_path):
+    kit_folder = tmp_path / "kit"
+    kit_folder.mkdir()
+    for name in ("tst_mod.lib", "tst_parm.lib"):
+        (kit_folder / name).write_text((CASES / "kit" / name).read_text())
+    (kit_folder / "corner.lib").write_text(".LIB mos_tt\n.include tst_mod.lib\n.ENDL mos_tt\n")
+    (tmp_path / "header.spice").write_text(f".lib {kit_folder / 'corner.lib'} mos_tt\n")
+    with pytest.raises(hand.HandError, match="no parameter tst_toxo"):
+        hand.pcn_estimate(netlist(None), hand.Kit(tmp_path / "header.spice"), VDD)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib {kit} mos_xx\n", "no section mos_xx"),
+    (".lib {folder}/absent.lib mos_tt\n", "no such model file"),
+])
+def test_missing_corner_fails(tmp_path, text, message):
+    (tmp_path / "header.spice").write_text(text.format(kit=CASES / "kit" / "corner.lib", folder=tmp_path))
+    with pytest.raises(hand.HandError, match=message):
+        hand.Kit(tmp_path / "header.spice")
+
+
+def test_device_of_an_unknown_model_fails(tmp_path, kit):
+    text = edited("XT1 held PC_N eval VDD tst_pmos", "XT1 held PC_N eval VDD tst_pfet")
+    with pytest.raises(hand.HandError, match="no subcircuit tst_pfet"):
+        hand.pcn_estimate(netlist(tmp_path, text), kit, VDD)
+
+
+# MEASUREMENT
+
+def write_run(folder, data, pcn_amps, vst_amps, stop=hand.CYCLES * 4 * hand.QUARTER):
+    quarter = hand.QUARTER
+    lines = ["time v(pc1) v(pcn1) v(vst1) i(vpcn1) i(vvst1)"]
+    steps = round(stop / (quarter / 10))
+    for step in range(steps + 1):
+        time = step * quarter / 10
+        phase = (time % (4 * quarter)) / quarter
+        clock = VDD * min(phase, 1.0) if phase < 2 else VDD * max(3.0 - phase, 0.0)
+        rising = 2 <= phase < 3
+        lines.append(f"{time:.6e} {clock:.6e} {VDD - clock:.6e} {VDD:.6e} "
+                     f"{-pcn_amps if rising else 0.0:.6e} {-vst_amps:.6e}")
+    (folder / f"hand_{hand.FREQUENCY_MHZ}mhz_{data}.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_measurement_counts_pc_n_while_it_rises_and_vst_whole_cycles(tmp_path):
+    write_run(tmp_path, "toggle", 2e-6, 1e-6)
+    charge, supply, cycles = hand.measure(tmp_path, "toggle", VDD)
+    assert cycles == hand.CYCLES - hand.WARMUP
+    assert charge == pytest.approx(2e-6 * hand.QUARTER, rel=1e-3)
+    assert supply == pytest.approx(VDD * 1e-6 * 4 * hand.QUARTER, rel=1e-3)
+
+
+def test_a_run_that_stops_early_fails(tmp_path):
+    write_run(tmp_path, "toggle", 2e-6, 1e-6, stop=(hand.CYCLES - 1) * 4 * hand.QUARTER)
+    with pytest.raises(hand.HandError, match="short of"):
+        hand.measure(tmp_path, "toggle", VDD)
+
+
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(hand.energy.MeasureError):
+        hand.measure(tmp_path, "idle", VDD)
+
+
+# COMMAND
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for name in hand.OSDI:
+        (osdi / name).write_text("")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CELL))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def stand_in_ngspice(folder, text):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + text)
+    path.chmod(0o755)
+    return str(path)
+
+
+@pytest.mark.parametrize("script", ["exit 1\n", "echo 'Error: no such vector'\n",
+                                    "echo 'doAnalyses: TRAN:  Timestep too small'\n", "exit 0\n"])
+def test_failed_simulation_exits_non_zero(signoff_environment, script, capsys):
+    assert hand.main(["--ngspice", stand_in_ngspice(signoff_environment, script)]) == 1
+    assert capsys.readouterr().err.startswith("hand: ")
+
+
+def test_deck_holds_the_header_netlist_and_loads(signoff_environment):
+    hand.main(["--ngspice", stand_in_ngspice(signoff_environment, "exit 0\n"), "--load-ff", "7"])
+    deck = (signoff_environment / "run" / "hand.sp").read_text()
+    assert f".include {signoff_environment / 'header.spice'}" in deck
+    assert f".include {CELL}" in deck
+    assert "X1 y y_n a a_n pc1 pcn1 vst1 vdd1 0 flq_bufn_1" in deck
+    assert "cload=7e-15" in deck
+    assert "num_threads=1" in (signoff_environment / "run" / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_missing_signoff_variable_fails(signoff_environment, monkeypatch, name):
+    monkeypatch.delenv(name)
+    assert hand.main(["--ngspice", stand_in_ngspice(signoff_environment, "exit 0\n")]) == 1
