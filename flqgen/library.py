@@ -8,7 +8,8 @@ SIZES = {
                                 "the held low of flq_xor2n_1 at ff from 0.57% to 17.2% of VST)"),
     "pass": Size(300, 130, "transmission gate on PC"),
     "pass_off": Size(560, 130, "transmission gate on PC_N, at the pmos row width"),
-    "hold_p": Size(560, 130, "holding inverter pull-up from VST, at the pmos row width"),
+    "hold_p": Size(300, 130, "holding inverter pull-up from VST, the least contacted width; against 0.56 um it lowered "
+                             "the stage energy at 50 and 100 MHz at every corner"),
     "hold_n": Size(300, 130, "holding inverter pull-down"),
     "tree": Size(300, 130, "pass-gate tree at the nmos row width; two fingers gain under 0.001 points of swing at ss "
                            "and raise the held low at ff with 5 ns edges from 0.57% to 0.69%"),

@@ -76,10 +76,13 @@ def orient(cell, chain, first=""):
 
 
 def row_width(cell, row):
-    widths = {device.finger_w for device in cell.devices if device.row == row}
-    if len(widths) > 1:
-        raise DescriptionError(f"{cell.name}: the generator draws one width a row, not {sorted(widths)}")
-    return widths.pop() if widths else 0
+    """The widest device of a row. A narrower device stands centred on the row's contact line."""
+    widths = [device.finger_w for device in cell.devices if device.row == row]
+    return max(widths) if widths else 0
+
+
+def device_bottom(cell, row, device):
+    return row_bottom(cell, row) + (row_width(cell, row) - device.finger_w) // 2
 
 
 def row_bottom(cell, row):
@@ -184,8 +187,10 @@ def build(layout, spec):
     # DEVICES
     for row, items in placed.items():
         for run in runs(items, pitch):
-            devices.place(cell, devices.MosStack, run[0].gate_x - pitch // 2, row_bottom(spec, row), kind="nmos" if row == BOTTOM else "pmos",
-                          w=row_width(spec, row), l=MIN_L, gates=len(run), implant=False)
+            device = run[0].device
+            devices.place(cell, devices.MosStack, run[0].gate_x - pitch // 2, device_bottom(spec, row, device),
+                          kind="nmos" if row == BOTTOM else "pmos", w=device.finger_w, l=MIN_L, gates=len(run),
+                          implant=False)
 
     channel = channel_of(spec, placed, width)
     plan = route.plan(channel)
@@ -203,6 +208,9 @@ def runs(items, pitch):
     groups = []
     for p in sorted(items, key=lambda p: p.gate_x):
         if groups and p.gate_x - groups[-1][-1].gate_x == pitch and groups[-1][-1].right == p.left:
+            if p.device.finger_w != groups[-1][-1].device.finger_w:
+                raise DescriptionError(f"{p.device.name} shares a diffusion with {groups[-1][-1].device.name}, "
+                                       "which is of another width; put a break ('|') between them")
             groups[-1].append(p)
         else:
             groups.append([p])
@@ -213,8 +221,8 @@ def draw_poly(cell, spec, placed, channel, plan):
     half = MIN_L // 2
     pieces = {}
     for row, items in placed.items():
-        bottom, width = row_bottom(spec, row), row_width(spec, row)
         for p in items:
+            bottom, width = device_bottom(spec, row, p.device), p.device.finger_w
             end = bottom + width + RULES["Gat.c"] if row == BOTTOM else bottom - RULES["Gat.c"]
             pieces.setdefault(p.gate_x, {})[row] = (p.device.gate, end, p.device.name)
     for row, (net, xs, low, high) in channel.bar.items():

@@ -124,8 +124,8 @@ def test_bufn_areas_by_hand():
     layout, cell, _ = built("flq_bufn_1")
     spec = library.cell("flq_bufn_1")
     assert views.antenna_areas(cell, spec, views.pin_regions(cell, spec)) == {
-        "Y": (0, 340 * 560 + 340 * 300),
-        "Y_N": (0, 340 * 560 + 340 * 300),
+        "Y": (0, 340 * 300 + 340 * 300),
+        "Y_N": (0, 340 * 300 + 340 * 300),
         "A": (0, 340 * 300),
         "A_N": (0, 340 * 300),
         "PC": (6 * 300 * 130, 2 * 340 * 560),

@@ -73,3 +73,44 @@ def test_every_input_has_labelled_metal(name):
     for port in spec.inputs + spec.outputs:
         assert not pins[port]["Metal1"].is_empty(), port
         assert not (pins[port]["Metal1"] & region(cell, "Metal1").merged()).is_empty(), port
+
+
+# DEVICES NARROWER THAN THEIR ROW
+
+@pytest.mark.parametrize("name", ["flq_bufn_1", "flq_bufp_1", "flq_xor2n_1", "flq_and2n_1"])
+def test_holding_pullup_is_centred_on_the_contact_line(name):
+    layout, cell, plan = built(name)
+    spec = library.cell(name)
+    placed, width = qapg.place(spec)
+    pad_y = qapg.channel_of(spec, placed, width).pad_y[qapg.TOP]
+    activ = region(cell, "Activ")
+    for p in placed[qapg.TOP]:
+        if p.device.name not in ("MPO1", "MPO2"):
+            continue
+        probe = db.Region(db.Box(p.gate_x - 5, pad_y - 5, p.gate_x + 5, pad_y + 5))
+        island = activ.interacting(probe)
+        box = island.bbox()
+        assert box.height() == p.device.finger_w == 300
+        assert box.center().y == pad_y
+
+
+def test_row_width_is_its_widest_device():
+    spec = library.cell("flq_bufn_1")
+    assert qapg.row_width(spec, qapg.TOP) == 560
+    assert qapg.row_width(spec, qapg.BOTTOM) == 300
+
+
+@pytest.mark.parametrize("wide", ["MPO1", "MPO2"])
+def test_one_diffusion_of_two_widths_is_refused(wide):
+    spec = library.cell("flq_xor2n_1")  # MPO1 and MPO2 share VST in one diffusion
+    spec.device(wide).w = 560
+    placed, _ = qapg.place(spec)
+    with pytest.raises(DescriptionError, match="of another width"):
+        qapg.runs(placed[qapg.TOP], qapg.sd_pitch(qapg.MIN_L))
+
+
+def test_one_diffusion_of_one_width_is_one_run():
+    spec = library.cell("flq_xor2n_1")
+    placed, _ = qapg.place(spec)
+    runs = qapg.runs(placed[qapg.TOP], qapg.sd_pitch(qapg.MIN_L))
+    assert any({p.device.name for p in run} == {"MPO1", "MPO2"} for run in runs)
