@@ -9,7 +9,7 @@ The first release of flqgen has five cells: flq_bufn_1, flq_bufp_1, flq_xor2n_1,
 
 ``signoff run signoff/second.toml`` lists no cell yet, and ``signoff run signoff/blocks.toml`` runs with the three corners and no block. ``make`` runs the three configurations in that order, each only after the one before ended in SIGNOFF PASS or SIGNOFF OPEN. Every configuration includes an equal copy of its locked limits file. The pytest unit tests check the template invariants, the cell descriptions and their errors, the CDL and SPICE writers, every rule value of the generator against the kit's rule table, the order of the generator's modules, the cell table of the README against our LEFs and the kit's, and the topology of our four QAPG cells against the subcircuits in appendix B of the thesis on the low-voltage single-phase clocked QAPG logic family. Pre-layout ngspice testbenches of the cells stand in benches/prelayout.
 
-The stage energy bench and the hold rows, the characteriser and Liberty, the arcs check, the swing, chain and mismatch rows, the circuit fault cross_coupled_cut_circuit, the second-release cells, the blocks and the energy benches are not built yet. Each of them has a row in signoff/pending. In the tables below a case is covered now only where a test or check of this landing judges it. Otherwise the table gives the phase of the architecture and the pending key where the case waits.
+The characteriser and Liberty, the arcs check, the swing, chain and mismatch rows, the circuit fault cross_coupled_cut_circuit, the second-release cells, the blocks and the counter energy benches are not built yet. Each of them has a row in signoff/pending. The stage energy benches and the hold rows run in ``signoff run signoff/first.toml``, and doc/studies/stage_energy.md gives their figures. In the tables below a case is covered now only where a test or check of this landing judges it. Otherwise the table gives the phase of the architecture and the pending key where the case waits.
 
 Findings on the architecture
 ----------------------------
@@ -33,8 +33,8 @@ These are the eleven findings of the design review of the architecture, with the
    * - 2
      - An ideal PC_N source is credited the charge it takes back (0.03 to 0.04 fJ a gate a cycle, where a CMOS driver from VDD pays about 2 fJ), and the kit clock had the same error, which put idle energy about half too low.
      - PC_N is the exact complement of PC, and its energy is the charge delivered on rising edges times VDD. The kit clock is counted the same way at its own buffer, and every source is printed on a line of its own.
-     - Nothing yet.
-     - The stage energy bench and the check of the PC_N charge of flq_bufn_1 against its gate and wiring capacitance in phase 4 of the architecture (``first:goals:stage_energy_ratio_trap``, ``first:goals:stage_energy_ratio_sine`` and ``first:goals:stage_idle_ratio_trap``). The counter energy benches and their hand calculation in phase 8, in ``blocks:spec:count_trap``, ``blocks:spec:count_sine``, ``blocks:spec:count_kit``, ``blocks:goals:energy_ratio_trap`` and ``blocks:goals:energy_ratio_sine``.
+     - The stage benches stage_trap, stage_sine and stage_kit count PC_N and the kit clocks as the charge delivered while they rise, times VDD, by quarter, and tests/test_stage_energy.py checks that accounting on waveforms with known integrals. The goal on stage_hand bounds the simulated PC_N charge of one flq_bufn_1 against an estimate from its gate, overlap and wiring capacitance to 0.71 to 1.41 (0.974 at every corner).
+     - The counter energy benches and their hand calculation in phase 8, in ``blocks:spec:count_trap``, ``blocks:spec:count_sine``, ``blocks:spec:count_kit``, ``blocks:goals:energy_ratio_trap`` and ``blocks:goals:energy_ratio_sine``.
    * - 3
      - An ungated kit_counter8 spends about 290 fJ a cycle idle against about 23 fJ with sg13g2_lgcp_1 (kit Liberty), so at one hit in 1,000 cycles the comparison names the wrong winner.
      - kit_counter8 is clock-gated by sg13g2_lgcp_1 on the detected hit, and the study reports the hit rate at which the two counters cross.
@@ -78,7 +78,7 @@ These are the eleven findings of the design review of the architecture, with the
    * - 11
      - With PC held low the holding nodes sit at 0.59 V and 0.69 V, and VST draws 9.2 uA a gate.
      - The power-up order is stated: PC and PC_N running, then CLR asserted for two cycles.
-     - Nothing yet.
+     - The stretch row pc_stopped_vst measures the VST current with PC stopped low after every change of the holding stage (1.87 uA a gate at typ, 7.06 uA at fast).
      - The counter benches start in that order, in phase 8 of the architecture (``blocks:spec:count_trap``, ``blocks:spec:count_sine`` and ``blocks:spec:count_driven``).
 
 Cases filed with the specification
@@ -118,7 +118,7 @@ Rule C2 also changes the input stage of flq_counter8 in the Blocks section of th
 Review of the changes after the first cells
 -------------------------------------------
 
-After the first cells were extracted and measured, the plan changed its held nodes, pins and antenna areas, the pdngen set-up of the special nets, the stage energy bench and the order of phases. One reviewer worked cases through these changes by reading, by arithmetic on the kit's Liberty and by short ngspice and OpenROAD probes. The eight findings are below. Restoring devices, the stage energy bench, the routed blocks and the antenna areas do not exist yet, so only the order of the sign-off runs is in place now.
+After the first cells were extracted and measured, the plan changed its held nodes, pins and antenna areas, the pdngen set-up of the special nets, the stage energy bench and the order of phases. One reviewer worked cases through these changes by reading, by arithmetic on the kit's Liberty and by short ngspice and OpenROAD probes. The eight findings are below. The stage energy benches, the hold rows, the routed block flq_first and the antenna areas are in place now. No restoring device was adopted.
 
 .. list-table::
    :header-rows: 1
@@ -132,18 +132,18 @@ After the first cells were extracted and measured, the plan changed its held nod
    * - R1
      - Keepers on the held nodes were to be sized at ss, but the keeper-to-writer current ratio is worst at ff (a 0.15/0.5 um pmos keeper against a 0.3/0.13 um nmos writer gives 0.121 at ss and 0.155 at ff, and an nmos keeper against a pmos writer 0.72 and 0.94), so a keeper sized at ss may not be overwritten at ff.
      - Restoring devices, where used, are sized for the write ratio at ff and the write time at ss, with mismatch.
-     - Nothing yet. No cell of this landing has a restoring device.
+     - Nothing. No restoring device was adopted (doc/studies/stage_energy.md), so none was sized. The half latch that the study measured and did not adopt had its write margin untested.
      - The hold rows and the stage study's write margins in phase 4 of the architecture (``first:spec:hold_bufn`` and ``first:spec:hold_bufp``), and the chain row at every corner in phase 6 (``first:spec:chain``).
    * - R2
      - The keeper was aimed at a minor share. Of 17.1 fJ a stage a cycle from VST with toggling data, only about 2.5 to 3.6 fJ comes from the droop, which also happens with constant data, and a keeper that fights the transmission gate for two thirds of each closing edge costs about 2 fJ an output a cycle.
      - The frame is not changed before the stage bench splits the PC, PC_N and VST charge by quarter, data and frequency. A change is adopted only where it lowers the stage energy at 50 and 100 MHz without breaking the race at ff.
-     - Nothing yet. The holding stage of this landing is the thesis frame, unchanged.
-     - The stage energy bench (stage_trap, stage_sine and stage_kit at every corner) in phase 4 of the architecture, in ``first:goals:stage_energy_ratio_trap``, ``first:goals:stage_energy_ratio_sine`` and ``first:goals:stage_idle_ratio_trap``. The race at ff waits in ``first:spec:chain`` (phase 6).
+     - stage_trap, stage_sine and stage_kit run at every corner and split every source by quarter, with toggling and constant data at 50 and 100 MHz. The holding pull-ups went to 0.30 um only after all 24 stage figures fell and the pre-layout race at ff with 5 ns edges still passed. The half latch, which raised the toggling energy at typ and slow, was not adopted.
+     - The locked stage goals, which signoff 1.6c cannot read (``first:goals:stage_energy_ratio_trap``, ``first:goals:stage_energy_ratio_sine`` and ``first:goals:stage_idle_ratio_trap``, 'tool:' rows). The race at ff on the extracted cells waits in ``first:spec:chain`` (phase 6).
    * - R3
      - The stage idle ratio compared QAPG with an ungated kit latch stage, whose 22.6 fJ a cycle is nearly all clock. A whole counter then idles at about 220 fJ a cycle against about 130 fJ for the gated kit counter, while the ratio read 0.46.
      - The kit stage's constant-data case is clock-gated by sg13g2_lgcp_1 with the gate's energy counted. The ungated figure is printed but never used for a ratio.
-     - Nothing yet.
-     - Phase 4 of the architecture, in ``first:goals:stage_idle_ratio_trap``, and the counters' idle ratios in phase 8, in ``blocks:goals:idle_ratio_trap`` and ``blocks:goals:idle_ratio_sine``.
+     - stage_kit counts both clock gates of its constant-data chain, and the goal stage_idle_ratio_trap_rows divides by that gated figure (0.892 at typ). The ungated figure (22.85 fJ) is printed only.
+     - The locked goal ``first:goals:stage_idle_ratio_trap`` ('tool:' row), and the counters' idle ratios in phase 8, in ``blocks:goals:idle_ratio_trap`` and ``blocks:goals:idle_ratio_sine``.
    * - R4
      - One configuration held every cell and the only routed block, and ``make`` characterised every cell before routing, so a later cell whose pins do not route would take the routed result of the first release with it. The stage bench also came before the first release was routed.
      - Three configurations run in order (signoff/first.toml with flq_first, signoff/second.toml with flq_demo, signoff/blocks.toml), each only after the one before ended in SIGNOFF PASS or SIGNOFF OPEN. The phases are reordered so that the first release is routed (phase 3) before the stage bench (phase 4).
@@ -157,13 +157,13 @@ After the first cells were extracted and measured, the plan changed its held nod
    * - R6
      - The hold rows named no PC waveform. With a sinusoid the window from the end of the closing edge to the start of the opening edge has no length, so the row is met trivially.
      - The hold rows use a trapezoidal PC.
-     - Nothing yet. The locked rows hold_bufn and hold_bufp state the trapezoidal PC, and no bench runs them.
-     - Phase 4 of the architecture, in ``first:spec:hold_bufn`` and ``first:spec:hold_bufp``.
+     - hold_bufn and hold_bufp run hold.sp with a trapezoidal PC at 50 and 100 MHz and every corner, over the low and high quarters.
+     - The rows miss (58.6 and 58.5% of VST at fast) and stand in ``first:spec:hold_bufn`` and ``first:spec:hold_bufp`` with their figures.
    * - R7
      - The load of the stage chain and of the kit chain was not stated, so a reader could divide the energy of five stages by four.
      - The load stage has sources of its own and is left out of the sums, and the kit chain is loaded the same way.
-     - Nothing yet.
-     - The stage energy bench in phase 4 of the architecture, in ``first:goals:stage_energy_ratio_trap``, ``first:goals:stage_energy_ratio_sine`` and ``first:goals:stage_idle_ratio_trap``.
+     - The decks write only the sources of the four counted stages (and the kit's clock gates), and energy.py divides by four stages and the measured cycles.
+     - Nothing.
    * - R8
      - The kit's LEF gives inputs only ANTENNAGATEAREA and outputs only ANTENNADIFFAREA, but a QAPG input also lands on diffusion through the pass-gate tree.
      - Inputs carry the gate area and, because they land on diffusion, the diffusion area. Outputs carry the diffusion area.

@@ -30,6 +30,7 @@ flq_first places every first-release cell several times among sg13g2_stdcell cel
 | doc/blocks.md | the routed block flq_first, the OpenROAD flow and its settings |
 | doc/design_review.rst | the project's review table, with what covers each finding |
 | doc/studies/prelayout_sizing.md | pre-layout sizing of the buffers and the two-input gates, and the race at the longest PC edge |
+| doc/studies/stage_energy.md | energy of one stage by source and quarter against the kit latch stage, the holding-stage candidates, and the held-node levels |
 
 ## Views
 

@@ -34,7 +34,7 @@ flq_tap_1 is two sites wide. A one-site tap would leave strap pieces of 0.096 um
 | nmos | bottom at y = 0.48 (pSD.j from the substrate tie's pSD) | one column at every source and drain | 0.13 |
 | pmos | top at y = 3.30 (pSD.i inside the pmos pSD) | one column at every source and drain | 0.13 |
 
-A row holds one finger width. The nmos row is 0.30 um wide, which is also the narrowest device the description accepts (Cnt.a + 2 Cnt.c, a source or drain contact with its enclosure on both sides). The kit's own least diffusion width (Act.a, 0.15 um) holds no contact, so the description refuses anything under 0.30 um. The pmos row is 0.56 um wide, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. A wider device is drawn as fingers of the row width (MP1 and MP2 of flq_bufp_1 are two 0.30 um fingers each). Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
+A row is as wide as its widest finger. The nmos row is 0.30 um wide, which is also the narrowest device the description accepts (Cnt.a + 2 Cnt.c, a source or drain contact with its enclosure on both sides). The kit's own least diffusion width (Act.a, 0.15 um) holds no contact, so the description refuses anything under 0.30 um. The pmos row is 0.56 um wide, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. A wider device is drawn as fingers of the row width (MP1 and MP2 of flq_bufp_1 are two 0.30 um fingers each). A narrower device is centred on the row's contact line, so its contacts meet the same channel terminals (the holding pull-ups MPO1 and MPO2 are 0.30 um in the 0.56 um pmos row). A shared diffusion holds devices of one width only, and the generator refuses an order that would join two widths. Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
 
 The PC gates of one row are joined by a poly bar just outside the diffusion (above the nmos row in an N-type cell, below the pmos row in a P-type cell), and a riser device carries the bar into the channel. Adding a cell below says which gates the bar joins.
 

@@ -78,6 +78,8 @@ We therefore widen MP1 and MP2 of flq_bufp_1 (nmos, gates boot1 and boot2, sourc
 | MPO1, MPO2 | pmos 0.56/0.13 | pmos 0.56/0.13 | holding inverter from VST; held high at least 99.78% at 100 MHz at every corner |
 | MNO1, MNO2 | nmos 0.30/0.13 | nmos 0.30/0.13 | holding inverter; held low at most 0.14% at 100 MHz at every corner |
 
+The stage energy study later narrowed MPO1 and MPO2 to 0.30 um in every cell (doc/studies/stage_energy.md).
+
 ### Limits of this study
 
 - Every figure is pre-layout. The race must be re-run on the extracted netlist, where the holding and evaluated nodes carry more wiring capacitance.

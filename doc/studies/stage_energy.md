@@ -1,0 +1,182 @@
+# Stage energy of the first QAPG cells
+
+We measure the energy of one QAPG stage on the extracted netlists, split it by source and by quarter of the PC cycle, and use the split to choose a holding stage. The benches run in `signoff run signoff/first.toml` at every corner, and the figures below come from those runs unless a row names another.
+
+## Benches
+
+| bench | deck | what it runs |
+|---|---|---|
+| stage_trap | benches/stage/stage_trap.sp | flq_bufn_1, flq_bufp_1, flq_bufn_1, flq_bufp_1 and a flq_bufn_1 load stage, trapezoidal PC of equal quarters, PC_N the exact complement |
+| stage_sine | benches/stage/stage_sine.sp | the same chain with sinusoidal PC and PC_N that cross mid-rail where the trapezoid does (T/8 rising, 5T/8 falling) |
+| stage_kit | benches/stage/stage_kit.sp | sg13g2_dlhq_1 and sg13g2_buf_1 stages on alternate phases of a two-phase clock, and a second chain with constant data whose phases come from two sg13g2_lgcp_1 gates with the enable low |
+| hold_bufn, hold_bufp | benches/stage/hold.sp | a flq_bufp_1, flq_bufn_1, flq_bufp_1, flq_bufn_1 chain at 100 and 50 MHz with the data 1 0 0 1 1 0 1, measuring the middle flq_bufn_1 and flq_bufp_1 |
+| pc_stopped | benches/stage/pc_stopped.sp | one flq_bufn_1 and one flq_bufp_1 at their operating point with PC low and PC_N high |
+| stage_hand | benches/stage/hand.py | one flq_bufn_1 with 10 fF on each output, against estimates from its extracted netlist and the model card |
+
+Every stage of the chains has its own PC, PC_N, VST and VDD sources (VDD and clock sources for the kit chain). The load stage has sources of its own, which are not written, so the sums hold four stages. Each run lasts four cycles, and the first two are left out. The input toggles every cycle (A changes in the middle of the low quarter, while the first N stage holds) or stays constant. The kit chain's clock edges take 100 ps, and each phase is high for 0.45 of the period, centred where the trapezoid crosses mid-rail.
+
+Signoff supplies the extracted netlists of our cells and of the kit cells to every deck. It runs a bench only for a specification row and gives a goal only row figures, so the stage figures stand in stretch rows (stage_trap_energy, stage_trap_idle, stage_sine_energy, stage_kit_energy, stage_kit_idle, pc_stopped_vst), which print the typical corner and the range over the three.
+
+## Accounting
+
+benches/stage/energy.py reads the waveforms that each deck writes and integrates each source over each quarter (rise, high, fall, low) of every measured cycle, then divides by stages and cycles.
+
+| source | line | counted in the stage energy |
+|---|---|---|
+| PC | net: delivered less returned | yes |
+| PC | gross: delivered, nothing credited | no, printed beside net |
+| PC_N | charge delivered while PC_N rises, times VDD | yes |
+| kit clock | charge delivered while the clock rises, times VDD | yes |
+| VST, VDD | net | yes |
+
+energy_fj is the toggling chain at 100 MHz and idle_energy_fj the constant chain, and the 50 MHz figures carry `_50mhz` in their names. For the kit, idle_energy_fj is the gated chain with both clock gates counted, and idle_ungated_energy_fj the chain with constant data on ungated clocks, which no ratio uses. The first clock of every run must rise through the middle of its swing once a period at T/8, within T/40, or the run fails.
+
+## Second calculations
+
+stage_hand simulates one flq_bufn_1 at 100 MHz and compares two figures with estimates from its extracted netlist and the model card of the corner. Both goals bound the ratio to 0.71 to 1.41, so an error of a factor of 2 in either direction fails the run.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| PC_N charge a cycle, simulated / estimated | 0.974 | 0.974 | 0.974 |
+| VST energy of one rising output edge, simulated / estimated | 1.034 | 1.017 | 1.097 |
+
+The PC_N estimate takes the oxide capacitance of each transmission-gate pmos in the cycles in which its channel conducts, its overlap and fringe capacitance at the swing of the net on the other side, and every wiring capacitance to PC_N at that net's swing, twice VDD for PC. At typ it gives 5.63 fC against 5.48 fC simulated (oxide 0.29, overlap 1.29, wiring to PC 2.30, other wiring 1.76 fC). An earlier probe outside the project gave 5.5 fC simulated, and 3.1 fC for drawn gates alone and 7.8 fC with overlap and wiring at VDD. We reproduce its 3.06 and 7.77 fC with drawn gate areas. Our estimate differs because the model's capacitive gate length is 0.025 um rather than 0.13 um, only the conducting channel takes oxide charge, and the coupling to PC sees twice VDD. The VST estimate is (10 fF + the output's own capacitance) times VST squared, against the toggling run less the constant one (16.8 fJ simulated, 16.3 fJ estimated at typ). The simulated edge exceeds the estimate most at fast, which we read as short-circuit current in the holding inverters, whose inputs ramp with PC.
+
+## Where the energy goes
+
+Before the change, at typ and 100 MHz, a QAPG stage spent 30.1 fJ a cycle toggling and 11.3 fJ with constant input (trapezoid). Our figures agree with an earlier probe outside the project (29.7 and 10.5 fJ) within 1.3% toggling and 8% constant, and we keep ours. Split by quarter, in fJ a stage a cycle:
+
+| toggling, trapezoid | rise | high | fall | low | cycle |
+|---|---|---|---|---|---|
+| PC net | 10.64 | 2.63 | -7.94 | 0.00 | 5.33 |
+| PC gross | 10.64 | 2.63 | 0.00 | 0.00 | 13.27 |
+| PC_N | 0.00 | 0.00 | 7.38 | 0.00 | 7.38 |
+| VST | 0.94 | 0.47 | 11.96 | 4.00 | 17.36 |
+| VDD | -1.33 | -0.02 | 1.34 | -0.01 | -0.01 |
+| stage energy | | | | | 30.07 |
+
+| constant input, trapezoid | rise | high | fall | low | cycle |
+|---|---|---|---|---|---|
+| PC net | 7.42 | 0.83 | -7.15 | 0.00 | 1.10 |
+| PC_N | 0.00 | 0.00 | 7.54 | 0.00 | 7.54 |
+| VST | -2.22 | 0.43 | 3.42 | 1.06 | 2.68 |
+| stage energy | | | | | 11.33 |
+
+Split by stage type, an N stage draws three times the VST energy of a P stage with toggling data (26.5 against 8.5 fJ a cycle) and twice with constant data (3.7 against 1.7 fJ):
+
+- An N stage draws 16.6 fJ from VST in the fall quarter and 8.0 fJ in the low quarter with toggling data, but 4.2 and 2.1 fJ with constant data. The P stage after it evaluates in the fall quarter and is transparent in the low quarter, and its evaluated and held nodes charge from the N stage's output through the isolation devices and the transmission gate. That part moves with the data, and it is the largest single term.
+- The rest of the N stage's low-quarter draw (about 2 fJ) also flows with constant data. The held high node of flq_bufn_1 falls to about 0.78 V while PC falls (hold_bufn below), and its holding inverter conducts from VST through the low quarter.
+- PC_N costs 6.6 fJ a cycle for each flq_bufn_1 and 8.2 to 8.5 fJ for each flq_bufp_1, the same with either data. It all flows on the rising edge, and nearly three quarters of the flq_bufn_1 charge is wiring, of which the coupling to PC at twice VDD is the largest term.
+- VST gives charge back in the rise quarter with constant data (-2.2 fJ), and VDD gives back in the rise quarter what it takes in the fall quarter. Both are couplings to PC, which a supply with a regulator cannot store.
+
+## Candidates
+
+Each candidate was first measured by editing the extracted cell netlists of the stage_trap runs of the design before the change, with benches/stage/holding_candidates.py. Those netlists keep the wiring of the original layout, so a candidate that removes devices keeps their wiring there. The two candidates that could be drawn were then generated, checked by DRC, LVS and abutment, extracted, and run on the benches themselves.
+
+Each cell gives the stage energy in fJ a stage a cycle: toggling and constant at 100 MHz, then toggling and constant at 50 MHz. The runs are those of `python3 benches/stage/holding_candidates.py energy --run RUN --candidate all` on the three corner folders of `signoff sim signoff/first.toml stage_trap` at commit 484cdff, the design before the change. `holding_candidates.py list` prints what each name changes.
+
+| candidate | change | typ | slow | fast | verdict |
+|---|---|---|---|---|---|
+| base | the frame before the change | 30.07, 11.33, 37.65, 16.83 | 22.13, 8.16, 23.98, 9.99 | 58.21, 32.67, 112.20, 64.37 | reference |
+| pullup_030 | holding pull-ups 0.30 um | 28.42, 10.62, 33.87, 14.57 | 21.37, 7.88, 22.30, 9.08 | 51.68, 27.76, 94.63, 52.15 | all 12 lower; drawn and adopted |
+| half_n_015_06 | N half latch, keepers 0.15/0.6 | 29.50, 9.13, 33.85, 11.10 | 22.28, 6.88, 23.18, 7.41 | 47.96, 18.72, 67.39, 31.38 | slow 22.28 against 22.13; a 0.15 um keeper holds no contact |
+| half_n_015_03 | N half latch, keepers 0.15/0.3 | 29.53, 9.13, 34.23, 11.10 | 22.18, 6.87, 23.28, 7.41 | 48.09, 18.72, 67.88, 31.38 | slow 22.18 against 22.13; a 0.15 um keeper holds no contact |
+| half_n_015_013 | N half latch, keepers 0.15/0.13 | 30.44, 9.12, 36.17, 11.10 | 22.44, 6.87, 23.82, 7.41 | 50.52, 18.72, 73.43, 31.38 | typ and slow toggling higher |
+| half_n_03_013 | N half latch, keepers 0.30/0.13 | 31.35, 8.92, 37.70, 10.86 | 23.14, 6.87, 24.84, 7.41 | 52.04, 18.72, 76.01, 31.38 | typ and slow toggling higher; drawn, see below |
+| half_n_03_026 | N half latch, keepers 0.30/0.26 | 31.04, 9.12, 36.60, 11.10 | 23.19, 6.87, 24.69, 7.41 | 50.65, 18.72, 72.41, 31.38 | typ and slow toggling higher |
+| half_n_056_013 | N half latch, keepers 0.56/0.13 | 34.20, 9.05, 42.74, 10.98 | 24.60, 6.87, 27.34, 7.41 | 57.53, 18.72, 85.32, 31.38 | toggling higher except at fast |
+| half_both | half latch in both types, keepers 0.15/0.6 | 32.86, 7.45, 37.40, 7.66 | 24.38, 6.19, 25.86, 6.29 | 47.47, 9.83, 58.59, 10.56 | typ and slow toggling higher |
+| half_n_keep_p | N half latch, P keepers beside its PC_N gates, 0.15/0.6 | 37.86, 10.96, 43.73, 14.08 | 27.56, 7.84, 29.32, 9.13 | 54.58, 17.14, 69.98, 24.37 | toggling higher |
+| keep_both | keepers beside the PC_N gates in both types, 0.15/0.6 | 40.48, 13.33, 47.56, 18.00 | 29.52, 9.22, 31.68, 11.21 | 58.52, 21.43, 76.87, 31.94 | toggling higher |
+| clocked_n | N keepers in series with a pmos on PC, 0.30/0.13 | 35.50, 9.13, 42.46, 11.11 | 25.83, 6.88, 28.33, 7.42 | 58.70, 18.73, 87.27, 31.39 | toggling higher |
+| clocked_both | clocked keepers in both types, 0.15/0.6 | 40.48, 7.66, 47.52, 7.84 | 28.97, 6.35, 31.89, 6.42 | 61.68, 10.48, 83.81, 11.22 | toggling higher |
+| nokeep_n | N PC_N gates removed, no keeper | 53.11, 23.78, 76.09, 40.30 | 34.99, 15.74, 42.78, 22.91 | 103.50, 45.66, 188.70, 85.76 | higher everywhere |
+| narrow_pcn | PC_N transmission gates 0.15 um in both types | 30.73, 12.06, 41.24, 20.27 | 21.31, 7.58, 23.68, 9.76 | 68.97, 42.24, 144.10, 88.02 | higher at typ and fast |
+
+### Holding pull-up at 0.30 um: adopted
+
+The holding inverters' pmos (MPO1, MPO2) of every cell went from 0.56 to 0.30 um. The generator now draws a device narrower than its row centred on the row's contact line, and a diffusion holds one width, so a 0.30 um pull-up stands in a diffusion of its own or beside another 0.30 um device. No cell changed its width.
+
+Stage energy on the benches, fJ a stage a cycle, before and after (toggling at 100 MHz, constant at 100 MHz, toggling at 50 MHz, constant at 50 MHz):
+
+| bench | corner | before | after |
+|---|---|---|---|
+| stage_trap | typ | 30.07, 11.33, 37.65, 16.83 | 28.40, 10.60, 33.82, 14.54 |
+| stage_trap | slow | 22.13, 8.16, 23.98, 9.99 | 21.36, 7.88, 22.28, 9.07 |
+| stage_trap | fast | 58.21, 32.67, 112.18, 64.37 | 51.61, 27.70, 94.40, 52.00 |
+| stage_sine | typ | 28.50, 12.40, 36.83, 18.34 | 26.43, 11.52, 32.35, 15.74 |
+| stage_sine | slow | 20.47, 7.69, 22.77, 9.65 | 19.50, 7.34, 20.76, 8.59 |
+| stage_sine | fast | 58.52, 31.96, 129.76, 64.45 | 50.72, 27.01, 105.61, 51.68 |
+
+Every one of the 24 figures is lower. The split at typ, 100 MHz, toggling, trapezoid, after the change:
+
+| after, toggling, trapezoid | rise | high | fall | low | cycle |
+|---|---|---|---|---|---|
+| PC net | 10.44 | 2.62 | -7.80 | 0.00 | 5.26 |
+| PC gross | 10.44 | 2.62 | 0.00 | 0.00 | 13.06 |
+| PC_N | 0.00 | 0.00 | 7.40 | 0.00 | 7.40 |
+| VST | 0.36 | 0.60 | 11.20 | 3.59 | 15.74 |
+| VDD | -1.33 | -0.02 | 1.37 | -0.02 | -0.01 |
+| stage energy | | | | | 28.40 |
+
+The saving is VST alone (17.36 to 15.74 fJ toggling, 2.68 to 1.95 fJ constant). The narrower pull-up conducts less while the held high node of flq_bufn_1 sits low, and it loads the held nodes with less gate and the outputs with less drain.
+
+The race at ff with 5 ns edges and PC_N 0.3 ns late passes on the pre-layout views with the new pull-ups (`python3 benches/prelayout/run_prelayout.py --decks chain_5ns,xor2n_5ns,and2n_5ns --corners-5ns ff`): every word is correct, and the lowest held high output is 97.6% of VST in the buffer chain and 97.8% after the gates (98.5% before). The change adds no restoring device, so it needs no write margin.
+
+### Half latch on the N-type frame: not adopted
+
+The nmos on PC alone writes the held nodes of every N-type cell, and a cross-coupled pair of 0.30 um pmos keepers from VST restores the high one. No N-type device is then driven by PC_N. benches/stage/candidates/half_latch.patch holds the change as it was measured, with the holding pull-ups still at 0.56 um. It passes DRC, LVS and abutment and costs 3 sites in each N-type cell (flq_bufn_1 19, flq_xor2n_1 23, flq_and2n_1 25), because the keeper diffusion may not stand above an nmos terminal that the VST drop would cross.
+
+| bench | corner | before | half latch |
+|---|---|---|---|
+| stage_trap | typ | 30.07, 11.33, 37.65, 16.83 | 32.66, 7.64, 39.49, 9.58 |
+| stage_trap | slow | 22.13, 8.16, 23.98, 9.99 | 23.99, 5.83, 26.01, 6.37 |
+| stage_trap | fast | 58.21, 32.67, 112.18, 64.37 | 54.06, 17.17, 78.64, 29.82 |
+| stage_sine | typ | 28.50, 12.40, 36.83, 18.34 | 32.04, 7.23, 39.87, 9.18 |
+| stage_sine | slow | 20.47, 7.69, 22.77, 9.65 | 23.01, 5.28, 25.68, 5.81 |
+| stage_sine | fast | 58.52, 31.96, 129.76, 64.45 | 54.37, 15.97, 80.70, 28.55 |
+
+It holds the held nodes of flq_bufn_1 at 99.8% of VST at every corner (hold_bufn 99.83, 99.76 and 99.88%) and cuts the constant-data energy by a third at typ and by half at fast. PC_N falls from 6.6 to 2.6 fJ a cycle for each flq_bufn_1, which is the strap's coupling to PC alone. On the pre-layout views its race at ff with 5 ns edges and PC_N 0.3 ns late passes with 0.30/0.13 and 0.30/0.26 um keepers, every word correct and the lowest held high output at 99.4% of VST (`holding_candidates.py race`). It raises the toggling energy at typ and slow, because the keeper of the node that is written low stays on until the other node has followed the evaluated node up with PC, so each write fights it for most of the rise quarter (an N stage draws 13.8 fJ from VST in the rise quarter, against 1.9 fJ before). We did not adopt it. For a counter that idles in nearly every cycle it would be the better stage, and the rule for adopting a change would have to weigh the idle energy for it to count.
+
+The write margin of its keepers was not measured. A probe that shifted the keepers' and writers' thresholds by 60 mV through a `delvto` on the instance lines gave the same figures as no shift, because the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits take no such parameter, so that probe is void.
+
+## Held nodes
+
+The hold rows read the held nodes of the middle flq_bufn_1 and flq_bufp_1 of hold.sp from the end of each closing PC edge to the start of the next opening edge. The figure is the worst of the node storing 1 (least level) and the node storing 0 (VST less its greatest level), as a share of VST, over both frequencies.
+
+| cell | corner | before | after (pull-up 0.30 um) | half latch |
+|---|---|---|---|---|
+| flq_bufn_1 | typ | 63.9 | 63.2 (high node 0.776 V at 100 MHz, 0.759 V at 50 MHz) | 99.83 |
+| flq_bufn_1 | slow | 64.6 | 64.0 (0.707 V, 0.691 V) | 99.76 |
+| flq_bufn_1 | fast | 59.9 | 58.6 (0.827 V, 0.773 V) | 99.88 |
+| flq_bufp_1 | typ | 64.1 | 63.3 (low node 0.423 V, 0.440 V) | 64.0 |
+| flq_bufp_1 | slow | 66.1 | 65.2 (0.356 V, 0.376 V) | 66.0 |
+| flq_bufp_1 | fast | 59.1 | 58.5 (0.500 V, 0.548 V) | 61.6 |
+
+Both rows miss the 90% of the specification and stay pending with these figures. The held node moves during the closing edge, not the hold quarter. At typ, 100 MHz, the held high node of flq_bufn_1 falls from 1.20 to 0.86 V in the first fifth of the fall quarter, while the PC_N pmos still conducts, and then drops only about 10 mV more through the low quarter. An earlier probe outside the project saw 0.80 V for flq_bufn_1 and 0.38 V for flq_bufp_1 at typ, 100 MHz. We see 0.78 V and 0.42 V.
+
+## Power clock stopped
+
+With PC low and PC_N high, the operating point of a flq_bufn_1 and a flq_bufp_1 draws, mean a gate, 1.87 uA from VST at typ, 0.001 uA at slow and 7.06 uA at fast (before the change 3.70, 0.002 and 9.38 uA). Nearly all of it flows in flq_bufn_1, whose held nodes sit between the rails. VST must therefore still not stay up long without PC.
+
+## Ratios against the kit stage
+
+| figure | before | after |
+|---|---|---|
+| stage_energy_ratio_trap_rows (stage_trap_energy / stage_kit_energy, typ) | 0.589 | 0.556 |
+| stage_idle_ratio_trap_rows (stage_trap_idle / stage_kit_idle, typ) | 0.953 | 0.892 |
+| stage_energy_ratio_sine_rows (stage_sine_energy / stage_kit_energy, typ) | 0.558 | 0.518 |
+
+The kit stage spends 51.06 fJ a cycle toggling, 11.89 fJ gated and 22.85 fJ ungated with constant data, at typ and 100 MHz (an earlier probe outside the project gave 51.1 and 22.6 fJ). Its toggling energy is 3.75 fJ of clock and 47.31 fJ of VDD, and at 50 MHz it is within 0.2% of the 100 MHz figure. Each clock gate here serves two latches, so the gated kit stage carries half a gate (17.5 fJ of VDD and 6.3 fJ of clock a gate a cycle). A counter's gate serves eight flip-flops, so the stage idle ratio understates how far a gated kit counter is ahead when it idles.
+
+The locked goals compute the same ratios from the benches' own figures, which signoff 1.6c does not give a goal, so they stand pending with a 'tool:' reason, and the goals above, over the stretch rows, record them.
+
+## Cost
+
+One run of the stage benches at the three corners, from the first sign-off on 8 cores: stage_trap and stage_sine about 85 core-seconds each, stage_kit about 260, hold_bufn and hold_bufp about 125 together, stage_hand about 15, and pc_stopped under 5.
+
+## Not done
+
+- The write margin of a restoring device at ff and its write time at ss with mismatch were not measured, because no restoring device was adopted.
+- The figures of holding_candidates.py keep the wiring of the unchanged layout, so they rank candidates and decide nothing alone.
+- No PC waveform with edges slower than the trapezoid's quarters was run on the stage benches.
