@@ -55,6 +55,7 @@ class Cell:
     riser: str = ""               # the device whose gate carries the poly bar up to the PC trunk
     sites: int = 0                # width in sites, for cells without devices
     tree_reason: str = ""         # why the pass-gate tree has the shape it has
+    through: list = dataclasses.field(default_factory=list)   # ports that only run through the cell on their strap
 
     def device(self, name):
         for device in self.devices:
@@ -70,16 +71,21 @@ def ports_in_kit_order(outputs, inputs):
 
 # FRAME OF A QAPG OUTPUT
 
-def frame(kind, sizes, tree):
-    """The devices of one dual-rail output: pair, isolation, tree, transmission gates and holding inverters.
+def frame(kind, sizes, tree, low_keepers=False):
+    """The devices of one dual-rail output: pair, isolation, tree, half latch and holding inverters.
 
     tree lists (name, drain, gate, source, role) of the isolation and evaluation devices, whose type follows the
-    gate type, and role names their entry in sizes.
+    gate type, and role names their entry in sizes. The device on PC that opens the gate writes the held nodes, and
+    a cross-coupled keeper pair restores the rail that it passes poorly: VST through pmos keepers in an N-type gate,
+    VSS through nmos keepers in a P-type gate. low_keepers adds nmos keepers to VSS in an N-type gate as well, so
+    that both held nodes are restored while the writers are off.
     """
     if kind not in ("N", "P"):
         raise DescriptionError(f"unknown gate type {kind}")
     evaluate, pair = (NMOS, PMOS) if kind == "N" else (PMOS, NMOS)
-    pass_on, pass_off = (NMOS, PMOS) if kind == "N" else (PMOS, NMOS)
+    keeper, rail = (PMOS, "VST") if kind == "N" else (NMOS, "VSS")
+    if low_keepers and kind != "N":
+        raise DescriptionError("low keepers stand only in an N-type gate, whose own keepers restore the high rail")
 
     def bulk(model):
         return "VSS" if model == NMOS else "VDD"
@@ -96,10 +102,17 @@ def frame(kind, sizes, tree):
     ]
     devices += [make(name, evaluate, drain, gate, source, role) for name, drain, gate, source, role in tree]
     devices += [
-        make("MT1", pass_on, "eval", "PC", "held", "pass"),
-        make("MTB1", pass_off, "eval", "PC_N", "held", "pass_off"),
-        make("MT2", pass_on, "eval_n", "PC", "held_n", "pass"),
-        make("MTB2", pass_off, "eval_n", "PC_N", "held_n", "pass_off"),
+        make("MT1", evaluate, "eval", "PC", "held", "pass"),
+        make("MT2", evaluate, "eval_n", "PC", "held_n", "pass"),
+        make("MK1", keeper, "held", "held_n", rail, "keeper"),
+        make("MK2", keeper, "held_n", "held", rail, "keeper"),
+    ]
+    if low_keepers:
+        devices += [
+            make("MKL1", NMOS, "held", "held_n", "VSS", "keeper_low"),
+            make("MKL2", NMOS, "held_n", "held", "VSS", "keeper_low"),
+        ]
+    devices += [
         make("MPO1", PMOS, "Y", "held_n", "VST", "hold_p"),
         make("MNO1", NMOS, "Y", "held_n", "VSS", "hold_n"),
         make("MPO2", PMOS, "Y_N", "held", "VST", "hold_p"),
@@ -130,6 +143,9 @@ def check(cell):
         extra = [name for name in placed if placed.count(name) > wanted.count(name)]
         raise DescriptionError(f"{cell.name}: the columns place {sorted(set(extra))} wrongly and leave out {sorted(missing)}")
     nets = {net for device in cell.devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    for port in cell.through:
+        if port in nets:
+            raise DescriptionError(f"{cell.name}: {port} runs through the cell, yet a device takes it")
     for port in cell.ports:
-        if port not in nets and cell.devices:
+        if port not in nets and cell.devices and port not in cell.through:
             raise DescriptionError(f"{cell.name}: port {port} reaches no device")

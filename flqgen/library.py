@@ -6,8 +6,11 @@ SIZES = {
     "pair": Size(560, 130, "charges the evaluated node from PC; the widest pmos of the row, and the pair sets the race margin"),
     "isolation": Size(300, 130, "isolation; a wider device lets a racing input through on a 5 ns edge (two fingers raise "
                                 "the held low of flq_xor2n_1 at ff from 0.57% to 17.2% of VST)"),
-    "pass": Size(300, 130, "transmission gate on PC"),
-    "pass_off": Size(560, 130, "transmission gate on PC_N, at the pmos row width"),
+    "pass": Size(300, 130, "writes the held nodes while PC is high"),
+    "keeper": Size(300, 300, "pmos keeper from VST, restores the held high node that the nmos writer leaves a threshold "
+                             "low; of the lengths swept, 0.30 um gave the lowest counter mix at typ and fast"),
+    "keeper_low": Size(300, 300, "nmos keeper to VSS, holds the held low node while PC is low; it shares the poly line "
+                                 "of the pmos keeper above it, so it takes the same length"),
     "hold_p": Size(300, 130, "holding inverter pull-up from VST, the least contacted width; against 0.56 um it lowered "
                              "the stage energy at 50 and 100 MHz at every corner"),
     "hold_n": Size(300, 130, "holding inverter pull-down"),
@@ -21,9 +24,14 @@ SIZES_P = dict(SIZES, **{
     "pair": Size(600, 130, "pulls the evaluated node to PC; two 0.30 um fingers, which hold the held output at 98.5% "
                            "of VST on a 5 ns edge at ff where one finger left 78.7%", fingers=2),
     "isolation": Size(560, 130, "isolation, pmos at the row width"),
-    "pass": Size(560, 130, "transmission gate on PC, pmos at the row width"),
-    "pass_off": Size(300, 130, "transmission gate on PC_N, nmos"),
+    "pass": Size(560, 130, "writes the held nodes while PC is low, pmos at the row width"),
+    "keeper": Size(300, 130, "nmos keeper to VSS, restores the held low node that the pmos writer leaves a threshold "
+                             "high; every longer keeper swept raised the stage energy"),
 })
+
+
+# N-type gates keep both held nodes, so that a counter keeps its state with PC stopped low
+LOW_KEEPERS = False
 
 
 def sizes_for(kind):
@@ -35,36 +43,41 @@ BUFFER_TREE = [("MN1", "eval_n", "PC", "A_N", "isolation"), ("MN2", "eval", "PC"
 # COLUMN ORDER: (nmos device, pmos device) a gate column, bars for diffusion breaks
 BUFN_COLUMNS = [
     ("MNO1@Y", "MPO1@Y"), "|",
-    ("MT2@held_n", "MTB2@held_n"), ("MN1", "MP1"), "|",
+    ("MT2@held_n", None), ("MN1", "MP1@eval_n"), "|",
     ("MB1@boot1", None), "|",
     ("MB2@eval_n", None), "|",
-    ("MN2@A", "MP2@PC"), ("MT1", "MTB1"), "|",
-    ("MNO2@VSS", "MPO2@VST"),
+    ("MN2@A", "MP2@PC"), ("MT1", None), "|",
+    ("MNO2@VSS", "MPO2@VST"), "|",
+    (None, "MK1@held"), (None, "MK2"),
 ]
 
 BUFP_COLUMNS = [
     ("MNO1@Y", "MPO1@Y"), "|",
-    ("MTB2@held_n", "MT2@held_n"), ("MP1", "MN1"), ("MP1", None), "|",
+    (None, "MT2@held_n"), ("MP1@eval_n", "MN1"), ("MP1", None), "|",
     (None, "MB1@boot1"), "|",
     (None, "MB2@eval_n"), "|",
-    ("MP2@eval", None), ("MP2", "MN2@A"), ("MTB1", "MT1"), "|",
-    ("MNO2@VSS", "MPO2@VST"),
+    ("MP2@eval", None), ("MP2", "MN2@A"), (None, "MT1"), "|",
+    ("MNO2@VSS", "MPO2@VST"), "|",
+    ("MK1@held", None), ("MK2", None),
 ]
 
 
-def buffer(kind):
+def buffer(kind, low_keepers=False):
+    """A buffer of either type; low_keepers draws the N-type retention candidate with keepers on both held nodes."""
+    columns = BUFN_COLUMNS if kind == "N" else BUFP_COLUMNS
     return Cell(
         name=f"flq_buf{kind.lower()}_1",
         kind=kind,
         ports=ports_in_kit_order(["Y", "Y_N"], ["A", "A_N"]),
-        devices=frame(kind, sizes_for(kind), BUFFER_TREE),
-        columns=BUFN_COLUMNS if kind == "N" else BUFP_COLUMNS,
+        devices=frame(kind, sizes_for(kind), BUFFER_TREE, low_keepers),
+        columns=with_low_keepers(columns) if low_keepers else columns,
         function={"Y": "A", "Y_N": "!A"},
         inputs=["A", "A_N"],
         outputs=["Y", "Y_N"],
         nearest=["sg13g2_buf_1", "sg13g2_inv_1"],
         sizes=sizes_for(kind),
         riser="MB1",
+        through=["PC_N"],
     )
 
 
@@ -92,17 +105,19 @@ AND_TREE_REASON = ("With B low the only input at 1 is B_N, so MN6 passes B_N on 
                    "does not reach the held level.")
 
 XOR2N_COLUMNS = [
+    (None, "MK2@held_n"), (None, "MK1"), "|",
     ("MNO1@Y", "MPO1@Y"), ("MNO2", "MPO2"), "|",
-    ("MT2", "MTB2"), "||",
-    ("MT1", "MTB1"), ("MB1", None), "|",
+    ("MT2", None), "||",
+    ("MT1", None), ("MB1", None), "|",
     ("MB2", None), ("MN1", "MP1"), (None, "MP2"),
     ("MN2", None), ("MN4", None), ("MN6", None), ("MN5", None), ("MN3", None),
 ]
 
 AND2N_COLUMNS = [
+    (None, "MK2@held_n"), (None, "MK1"), "|",
     ("MNO1@Y", "MPO1@Y"), ("MNO2", "MPO2"), "|",
-    ("MT2", "MTB2"), "||",
-    ("MT1", "MTB1"), ("MB1", None), "|",
+    ("MT2", None), "||",
+    ("MT1", None), ("MB1", None), "|",
     ("MB2", None), ("MN1", "MP1"), (None, "MP2"),
     ("MN2", None), ("MN3", None), "|",
     ("MN4@B", None), "|",
@@ -110,13 +125,21 @@ AND2N_COLUMNS = [
 ]
 
 
-def gate2(name, tree, columns, function, nearest, reason=""):
+def with_low_keepers(columns):
+    """The column order of the retention candidate: an nmos keeper under each pmos keeper, on the same poly line."""
+    stacked = {"MK1@held": ("MKL1@held", "MK1@held"), "MK2@held_n": ("MKL2@held_n", "MK2@held_n"),
+               "MK1": ("MKL1", "MK1"), "MK2": ("MKL2", "MK2")}
+    return [stacked[column[1]] if isinstance(column, tuple) and column[0] is None and column[1] in stacked else column
+            for column in columns]
+
+
+def gate2(name, tree, columns, function, nearest, reason="", low_keepers=False):
     return Cell(
         name=name,
         kind="N",
         ports=ports_in_kit_order(["Y", "Y_N"], ["A", "A_N", "B", "B_N"]),
-        devices=frame("N", SIZES, tree),
-        columns=columns,
+        devices=frame("N", SIZES, tree, low_keepers),
+        columns=with_low_keepers(columns) if low_keepers else columns,
         function=function,
         inputs=["A", "A_N", "B", "B_N"],
         outputs=["Y", "Y_N"],
@@ -124,6 +147,7 @@ def gate2(name, tree, columns, function, nearest, reason=""):
         sizes=SIZES,
         riser="MB1",
         tree_reason=reason,
+        through=["PC_N"],
     )
 
 
@@ -133,11 +157,12 @@ def tap():
 
 
 CELLS = {
-    "flq_bufn_1": lambda: buffer("N"),
+    "flq_bufn_1": lambda: buffer("N", LOW_KEEPERS),
     "flq_bufp_1": lambda: buffer("P"),
-    "flq_xor2n_1": lambda: gate2("flq_xor2n_1", XOR_TREE, XOR2N_COLUMNS, {"Y": "A ^ B", "Y_N": "!(A ^ B)"}, ["sg13g2_xor2_1"]),
+    "flq_xor2n_1": lambda: gate2("flq_xor2n_1", XOR_TREE, XOR2N_COLUMNS, {"Y": "A ^ B", "Y_N": "!(A ^ B)"}, ["sg13g2_xor2_1"],
+                                 low_keepers=LOW_KEEPERS),
     "flq_and2n_1": lambda: gate2("flq_and2n_1", AND_TREE, AND2N_COLUMNS, {"Y": "A & B", "Y_N": "!(A & B)"},
-                                 ["sg13g2_and2_1", "sg13g2_nand2_1"], AND_TREE_REASON),
+                                 ["sg13g2_and2_1", "sg13g2_nand2_1"], AND_TREE_REASON, LOW_KEEPERS),
     "flq_tap_1": tap,
 }
 

@@ -21,19 +21,28 @@ class Placed:
     right: str
 
 
+def column_length(cell, column):
+    """Gate length of a column; both devices of a column share one poly line, so they share its length."""
+    lengths = {cell.device(name.split("@")[0]).l for name in column if name}
+    if len(lengths) != 1:
+        raise DescriptionError(f"{cell.name}: the devices of column {column} differ in length")
+    length = lengths.pop()
+    if length % 10:
+        raise DescriptionError(f"{cell.name}: a gate length of {length} nm puts the gate edges off the 5 nm grid")
+    return length
+
+
 def place(cell):
     """Gate and contact positions of every device, from the column order of the description."""
-    pitch = sd_pitch(MIN_L)
-    gate_x, x, breaks = [], SD_MARGIN + pitch // 2, []
+    gate_x, sd, breaks = [], SD_MARGIN, []
     for index, column in enumerate(cell.columns):
         if isinstance(column, str):
-            x += pitch * len(column)
+            sd += sd_pitch(MIN_L) * len(column)
             breaks.append(len(gate_x))
             continue
-        if any(device and cell.device(device.split("@")[0]).l != MIN_L for device in column):
-            raise DescriptionError(f"{cell.name}: the generator draws {MIN_L} nm gates only")
-        gate_x.append(x)
-        x += pitch
+        pitch = sd_pitch(column_length(cell, column))
+        gate_x.append(sd + pitch // 2)
+        sd += pitch
     columns = [column for column in cell.columns if not isinstance(column, str)]
     placed = {BOTTOM: [], TOP: []}
     for side, row in ((0, BOTTOM), (1, TOP)):
@@ -54,8 +63,14 @@ def place(cell):
                 if device.row != row:
                     raise DescriptionError(f"{cell.name}: {name} stands in the wrong row")
                 chain.append((device, gate_x[index]))
-    width = tp.SITE * tp.width_in_sites(x - pitch // 2 + SD_MARGIN)
+    width = tp.SITE * tp.width_in_sites(sd + SD_MARGIN)
     return placed, width
+
+
+def sd_of(p):
+    """Left and right contact column of a placed device."""
+    half = sd_pitch(p.device.l) // 2
+    return p.gate_x - half, p.gate_x + half
 
 
 def orient(cell, chain, first=""):
@@ -92,7 +107,6 @@ def row_bottom(cell, row):
 # CHANNEL
 
 def channel_of(cell, placed, width):
-    pitch = sd_pitch(MIN_L)
     terminals, sd_seen = [], set()
     pad_y = {row: row_bottom(cell, row) + row_width(cell, row) // 2 for row in (BOTTOM, TOP)}
     bar_row = BOTTOM if cell.kind == "N" else TOP
@@ -101,7 +115,7 @@ def channel_of(cell, placed, width):
     bar_x = bar_gates(cell, placed, bar_row, gates)
     for row, items in placed.items():
         for p in items:
-            for x, net in ((p.gate_x - pitch // 2, p.left), (p.gate_x + pitch // 2, p.right)):
+            for x, net in zip(sd_of(p), (p.left, p.right)):
                 if (row, x) not in sd_seen:
                     sd_seen.add((row, x))
                     terminals.append(route.Terminal("sd", row, x, net))
@@ -182,14 +196,13 @@ def build(layout, spec):
         return cell, None
     placed, width = place(spec)
     tp.draw_frame(cell, width)
-    pitch = sd_pitch(MIN_L)
 
     # DEVICES
     for row, items in placed.items():
-        for run in runs(items, pitch):
+        for run in runs(items):
             device = run[0].device
-            devices.place(cell, devices.MosStack, run[0].gate_x - pitch // 2, device_bottom(spec, row, device),
-                          kind="nmos" if row == BOTTOM else "pmos", w=device.finger_w, l=MIN_L, gates=len(run),
+            devices.place(cell, devices.MosStack, sd_of(run[0])[0], device_bottom(spec, row, device),
+                          kind="nmos" if row == BOTTOM else "pmos", w=device.finger_w, l=device.l, gates=len(run),
                           implant=False)
 
     channel = channel_of(spec, placed, width)
@@ -203,13 +216,14 @@ def build(layout, spec):
     return cell, plan
 
 
-def runs(items, pitch):
-    """Devices of one row split into shared diffusions."""
+def runs(items):
+    """Devices of one row split into stacks of one width and length; stacks that meet share a contact column."""
     groups = []
     for p in sorted(items, key=lambda p: p.gate_x):
-        if groups and p.gate_x - groups[-1][-1].gate_x == pitch and groups[-1][-1].right == p.left:
-            if p.device.finger_w != groups[-1][-1].device.finger_w:
-                raise DescriptionError(f"{p.device.name} shares a diffusion with {groups[-1][-1].device.name}, "
+        last = groups[-1][-1] if groups else None
+        if last and sd_of(p)[0] == sd_of(last)[1] and last.right == p.left and p.device.l == last.device.l:
+            if p.device.finger_w != last.device.finger_w:
+                raise DescriptionError(f"{p.device.name} shares a diffusion with {last.device.name}, "
                                        "which is of another width; put a break ('|') between them")
             groups[-1].append(p)
         else:
@@ -218,22 +232,21 @@ def runs(items, pitch):
 
 
 def draw_poly(cell, spec, placed, channel, plan):
-    half = MIN_L // 2
     pieces = {}
     for row, items in placed.items():
         for p in items:
             bottom, width = device_bottom(spec, row, p.device), p.device.finger_w
             end = bottom + width + RULES["Gat.c"] if row == BOTTOM else bottom - RULES["Gat.c"]
-            pieces.setdefault(p.gate_x, {})[row] = (p.device.gate, end, p.device.name)
+            pieces.setdefault(p.gate_x, {})[row] = (p.device.gate, end, p.device.name, p.device.l // 2)
     for row, (net, xs, low, high) in channel.bar.items():
-        shape(cell, "GatPoly", xs[0] - half, low, xs[-1] + half, high)
+        shape(cell, "GatPoly", xs[0] - MIN_L // 2, low, xs[-1] + MIN_L // 2, high)
     bar_row = next(iter(channel.bar), None)
     bar_x = set(channel.bar[bar_row][1]) if channel.bar else set()
     risers = {t.x for t in channel.terminals if t.kind == "gate" and t.net == "PC" and t.row == bar_row}
     for x, rows in pieces.items():
         lower, upper = rows.get(BOTTOM), rows.get(TOP)
         one_line = lower and upper and lower[0] == upper[0]
-        for row, (net, end, device) in rows.items():
+        for row, (net, end, device, half) in rows.items():
             if row == bar_row and x in bar_x and x not in risers:
                 low, high = channel.bar[row][2:]
                 target = high if row == BOTTOM else low

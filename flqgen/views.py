@@ -157,7 +157,7 @@ def antenna_areas(cell, spec, pins):
         net = next(iter(nets.values()))
         gate = (extractor.shapes_of_net(net, layers["GatPoly"], True) & activ).area()
         diffusion = extractor.shapes_of_net(net, layers["Diffusion"], True).area()
-        if direction(spec, port) == "INPUT" and not gate and not diffusion:
+        if direction(spec, port) == "INPUT" and not gate and not diffusion and port not in spec.through:
             raise ValueError(f"{spec.name}: input {port} reaches no gate and no diffusion")
         if direction(spec, port) == "OUTPUT" and not diffusion:
             raise ValueError(f"{spec.name}: output {port} reaches no diffusion")

@@ -257,7 +257,9 @@ def inverters_to_fill(over):
     """Unconnected kit inverters that bring the movable area just over (or just under) the free core."""
     movable, free = movable_and_free(core_area())
     inverter = cell_areas()["sg13g2_inv_1"]
-    count = math.floor((free - movable) / inverter) + (1 if over else 0)
+    # the gap stays short of one inverter on either side, also where it is a whole number of inverters
+    gap = (free - movable) / inverter
+    count = math.floor(gap + 1e-6) + 1 if over else math.ceil(gap - 1e-6) - 1
     netlist = "".join(f"  sg13g2_inv_1 extra_{index} ();\n" for index in range(count))
     return netlist, movable + count * inverter, free
 

@@ -24,7 +24,7 @@ COLUMNS = {
     "flq_and2n_1": {"A": 3, "A_N": 3},
     "flq_tap_1": {},
 }
-WIDTHS = {"flq_bufn_1": 16, "flq_bufp_1": 18, "flq_xor2n_1": 20, "flq_and2n_1": 22, "flq_tap_1": 2}
+WIDTHS = {"flq_bufn_1": 19, "flq_bufp_1": 21, "flq_xor2n_1": 24, "flq_and2n_1": 26, "flq_tap_1": 2}
 
 
 # LANDING CHECK

@@ -106,11 +106,11 @@ def test_one_diffusion_of_two_widths_is_refused(wide):
     spec.device(wide).w = 560
     placed, _ = qapg.place(spec)
     with pytest.raises(DescriptionError, match="of another width"):
-        qapg.runs(placed[qapg.TOP], qapg.sd_pitch(qapg.MIN_L))
+        qapg.runs(placed[qapg.TOP])
 
 
 def test_one_diffusion_of_one_width_is_one_run():
     spec = library.cell("flq_xor2n_1")
     placed, _ = qapg.place(spec)
-    runs = qapg.runs(placed[qapg.TOP], qapg.sd_pitch(qapg.MIN_L))
+    runs = qapg.runs(placed[qapg.TOP])
     assert any({p.device.name for p in run} == {"MPO1", "MPO2"} for run in runs)

@@ -192,17 +192,23 @@ def test_known_pc_gross_estimate(kit):
 
 
 def test_each_group_is_written_in_turn(tmp_path, kit):
-    assert sorted(map(sorted, hand.pc_groups(pc_netlist(None)))) == [["eval"], ["eval_n"]]
+    assert sorted(map(sorted, hand.pc_groups(pc_netlist(None), kit))) == [["eval"], ["eval_n"]]
     before = hand.pc_gross_estimate(pc_netlist(None), kit, VDD)
     after = hand.pc_gross_estimate(pc_netlist(tmp_path, "Cw2 eval VSS", "Cw2 eval_n VSS"), kit, VDD)
     assert after["group"] == pytest.approx(before["group"], rel=1e-12, abs=0)
 
 
+def written(cell, kit, net):
+    """The frame of cell and the index of the group that holds net."""
+    frame = hand.pc_frame(cell, kit)
+    return frame, next(index for index, group in enumerate(frame.groups) if net in group)
+
+
 def test_edge_that_writes_eval_against_the_one_that_writes_eval_n(kit):
     cell = pc_netlist(None)
-    charged = {"eval"}, {"eval_n"}
-    eval_written = hand.pc_edge_charge(cell, kit, VDD, charged[0], charged[1])
-    eval_n_written = hand.pc_edge_charge(cell, kit, VDD, charged[1], charged[0])
+    frame, group = written(cell, kit, "eval")
+    eval_written = hand.pc_edge_charge(cell, kit, VDD, frame, group)
+    eval_n_written = hand.pc_edge_charge(cell, kit, VDD, frame, 1 - group)
     # Cw2 3f and Cw5 0.25f at twice VDD against Cw3 1f
     difference = (3e-15 + 0.5e-15 - 1e-15) * VDD
     assert eval_written["group"] - eval_n_written["group"] == pytest.approx(difference, rel=1e-9, abs=0)
@@ -218,16 +224,16 @@ def test_coupling_to_pc_n_counts_at_twice_vdd(tmp_path, kit):
 def test_coupling_between_pc_and_a_group_counts_only_in_the_edge_that_leaves_it_low(tmp_path, kit):
     cell = pc_netlist(None)
     wider = pc_netlist(tmp_path, "Cw4 eval PC 0.5f", "Cw4 eval PC 5f")
-    charged = {"eval"}, {"eval_n"}
+    frame, group = written(cell, kit, "eval")
 
     # eval follows PC in the edge that writes it, so Cw4 takes nothing there
-    before = hand.pc_edge_charge(cell, kit, VDD, charged[0], charged[1])
-    after = hand.pc_edge_charge(wider, kit, VDD, charged[0], charged[1])
+    before = hand.pc_edge_charge(cell, kit, VDD, frame, group)
+    after = hand.pc_edge_charge(wider, kit, VDD, frame, group)
     assert after == pytest.approx(before, rel=1e-12, abs=0)
 
     # eval stands low in the edge that writes eval_n, so Cw4 takes its value times VDD from PC
-    before = hand.pc_edge_charge(cell, kit, VDD, charged[1], charged[0])
-    after = hand.pc_edge_charge(wider, kit, VDD, charged[1], charged[0])
+    before = hand.pc_edge_charge(cell, kit, VDD, frame, 1 - group)
+    after = hand.pc_edge_charge(wider, kit, VDD, frame, 1 - group)
     assert after["wiring"] - before["wiring"] == pytest.approx(4.5e-15 * VDD, rel=1e-9, abs=0)
     assert {term: after[term] for term in after if term != "wiring"} == \
         pytest.approx({term: before[term] for term in before if term != "wiring"}, rel=1e-12, abs=0)
@@ -269,7 +275,7 @@ def test_a_cell_without_pc_n(tmp_path, kit):
     ("XI1 eval PC A VSS tst_nmos", "XI1 eval PC A VDD tst_pmos", "P-type cell"),
     ("XC1 eval eval_n PC VDD", "XC1 eval eval_n PC PC", "bulk PC is not a static rail"),
     ("XO2 Y_N eval VSS VSS", "XO2 Y_N eval Y VSS", "level of Y_N is not known"),
-    ("Cw6 eval eval_n 0.5f", "XS1 eval VDD A VSS tst_nmos w=1u l=1u ad=1p pd=4u", "split between PC"),
+    ("Cw6 eval eval_n 0.5f", "XS1 eval VDD A VSS tst_nmos w=1u l=1u ad=1p pd=4u", "would split between"),
     ("XI1 eval PC A VSS tst_nmos w=1u l=1u ad=1p pd=4u", "XI1 eval PC A VSS tst_nmos w=1u l=1u", "ad and pd must"),
     ("XC2 eval_n eval PC VDD tst_pmos", "XC2 eval_n eval PC VDD tst_pfet", "no subcircuit tst_pfet"),
 ])
@@ -299,6 +305,153 @@ def test_missing_model_parameter_fails_the_pc_gross_estimate(tmp_path):
     (tmp_path / "header.spice").write_text(f".lib {kit_folder / 'corner.lib'} mos_tt\n")
     with pytest.raises(hand.HandError, match="has no parameter cgbovl"):
         hand.pc_gross_estimate(pc_netlist(None), hand.Kit(tmp_path / "header.spice"), VDD)
+
+
+# HALF LATCH
+# The stand-in adds to the two evaluated nodes a held node each, written through an nmos on PC, a cross-coupled
+# pair of pmos keepers from VST and an inverter on each held node. Levels of the edge that writes eval: held and
+# eval rise with PC, held_n falls from VST, and Y rises and Y_N falls with them.
+
+LATCH_CELL = CASES / "hand_latch_cell.spice"
+
+
+def latch_netlist(folder, old=None, new=None):
+    if old is None:
+        return hand.read_netlist(LATCH_CELL, "flq_bufn_1")
+    return netlist(folder, edited(old, new, LATCH_CELL))
+
+
+def test_the_keepers_are_found_by_connection(tmp_path, kit):
+    frame = hand.pc_frame(latch_netlist(None), kit)
+    assert sorted(map(sorted, frame.groups)) == [["eval", "held"], ["eval_n", "held_n"]]
+    assert sorted((keeper.device.name, keeper.rail, keeper.net) for keeper in frame.keepers) == \
+        [("XK1", "vst", "held"), ("XK2", "vst", "held_n")]
+    text = LATCH_CELL.read_text()
+    for old, new in (("XK1 ", "X4 "), ("XK2 ", "X0 "), ("XW1 ", "XK2a "), ("XW2 ", "XK1a ")):
+        text = text.replace(old, new)
+    renamed = netlist(tmp_path, text)
+    assert hand.keep_estimate(renamed, kit, VDD) == \
+        pytest.approx(hand.keep_estimate(latch_netlist(None), kit, VDD), rel=1e-12, abs=0)
+    assert hand.pc_gross_estimate(renamed, kit, VDD) == \
+        pytest.approx(hand.pc_gross_estimate(latch_netlist(None), kit, VDD), rel=1e-12, abs=0)
+
+
+def test_known_keep_estimate(kit):
+    terms = hand.keep_estimate(latch_netlist(None), kit, VDD)
+    # Edge writing held: Cw1 2f at VDD, Cw2 0.5f and Cw5 0.5f at twice VDD, as held_n and Y_N fall. Edge writing
+    # held_n: Cw2 at twice VDD. Cw3 and Cw4 join nets that rise together.
+    assert terms["wiring"] == close((2e-15 + 2 * 0.5e-15 + 2 * 0.5e-15 + 2 * 0.5e-15) * VDD / 2)
+    # In each edge: the keeper that turns on (oxide from VST, gate edge on the kept net across the falling gate),
+    # the keeper that turns off and the inverter (oxide, both gate edges, one of them across the falling output,
+    # gate-bulk overlap)
+    keeper_on = OXIDE + 2 * SIDE
+    keeper_off = OXIDE + 2 * SIDE + SIDE + GATE_BULK
+    inverter = 2 * (OXIDE + 2 * SIDE + SIDE + GATE_BULK)
+    assert terms["devices"] == close((keeper_on + keeper_off + inverter) * VDD)
+    # drains of the writer and the keeper on the kept net
+    assert terms["junction"] == close(2 * JUNCTION)
+
+
+def test_known_pc_gross_estimate_of_the_half_latch(kit):
+    terms = hand.pc_gross_estimate(latch_netlist(None), kit, VDD)
+    # In the edge that writes eval: XI1 one gate edge, XI2 two and its oxide, XW1 none, because held rises with
+    # PC, XW2 one at VDD and one at twice VDD and its oxide, and all four gate-bulk overlaps. The other edge mirrors.
+    assert terms["gates"] == close((6 * SIDE + 4 * GATE_BULK + 2 * OXIDE) * VDD)
+    # Cw4 at twice VDD in the edge that writes eval, while held_n falls, and nothing in the other
+    assert terms["wiring"] == close(0.25e-15 * 2 * VDD / 2)
+    assert terms["wiring_pc_n"] == close(1e-15 * 2 * VDD)
+    assert terms["junction"] == close(2 * JUNCTION)
+    # XC1 channel and both gate edges, XC2 gate edge and gate-bulk, junctions of XC1, XI1 and XW1 on eval. held and
+    # Cw3 are the keepers'.
+    assert terms["group"] == close((OXIDE + 3 * SIDE + GATE_BULK) * VDD + 3 * JUNCTION)
+
+
+def test_kept_net_capacitance_goes_to_the_keepers(tmp_path, kit):
+    wider = latch_netlist(tmp_path, "Cw1 held VSS 2f", "Cw1 held VSS 3f")
+    assert hand.pc_gross_estimate(wider, kit, VDD) == \
+        pytest.approx(hand.pc_gross_estimate(latch_netlist(None), kit, VDD), rel=1e-12, abs=0)
+    difference = hand.keep_estimate(wider, kit, VDD)["wiring"] - hand.keep_estimate(latch_netlist(None), kit,
+                                                                                     VDD)["wiring"]
+    assert difference == close(1e-15 * VDD / 2)
+
+
+def test_coupling_between_nets_that_rise_together_counts_nowhere(tmp_path, kit):
+    wider = latch_netlist(tmp_path, "Cw3 eval held 1f", "Cw3 eval held 5f")
+    for estimate in (hand.pc_gross_estimate, hand.keep_estimate):
+        assert estimate(wider, kit, VDD) == pytest.approx(estimate(latch_netlist(None), kit, VDD), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("net, writes, step", [("held_n", "eval", 2), ("held_n", "eval_n", 0), ("held", "eval_n", 2),
+                                               ("held", "eval", 0)])
+def test_coupling_from_pc_to_a_kept_net(tmp_path, kit, net, writes, step):
+    # the kept net of the group written low falls while PC rises, and that of the group written rises with it
+    text = LATCH_CELL.read_text()
+    assert "Cw4 PC held_n 0.25f\n" in text
+    found = []
+    for cell in (text.replace("Cw4 PC held_n 0.25f\n", ""), text.replace("Cw4 PC held_n 0.25f", f"Cw4 PC {net} 1f")):
+        frame, group = written(netlist(tmp_path, cell), kit, writes)
+        found.append(hand.pc_edge_charge(netlist(tmp_path, cell), kit, VDD, frame, group)["wiring"])
+    assert found[1] - found[0] == pytest.approx(1e-15 * step * VDD, rel=1e-9, abs=1e-30)
+
+
+def test_the_output_of_a_kept_net_moves_against_it(tmp_path, kit):
+    # Y_N falls as held rises, but without the nmos of its inverter it is taken to stand still
+    text = LATCH_CELL.read_text()
+    inverter_nmos = "XO4 Y_N held VSS VSS tst_nmos w=1u l=1u ad=1p pd=4u as=1p ps=4u\n"
+    assert inverter_nmos in text and "Cw5 Y_N held 0.5f" in text
+    for cell, step in ((text, 2), (text.replace(inverter_nmos, ""), 1)):
+        base = hand.keep_estimate(netlist(tmp_path, cell), kit, VDD)
+        wider = hand.keep_estimate(netlist(tmp_path, cell.replace("Cw5 Y_N held 0.5f", "Cw5 Y_N held 1.5f")), kit,
+                                   VDD)
+        assert wider["wiring"] - base["wiring"] == close(1e-15 * step * VDD / 2)
+
+
+def test_output_levels_follow_the_inverters(kit):
+    cell = latch_netlist(None)
+    frame, group = written(cell, kit, "held")
+    start, end = hand.edge_levels(cell, kit, frame, group, VDD)
+    assert (start["held"], start["held_n"], start["y"], start["y_n"]) == (0.0, VDD, 0.0, VDD)
+    assert (end["held"], end["held_n"], end["y"], end["y_n"]) == (VDD, 0.0, VDD, 0.0)
+    assert (start["eval_n"], end["eval_n"], start["a"], start["a_n"]) == (0.0, 0.0, VDD, 0.0)
+
+
+def test_a_cell_without_keepers_has_no_keeper_charge(kit):
+    assert hand.pc_frame(pc_netlist(None), kit).keepers == []
+    assert hand.keep_estimate(pc_netlist(None), kit, VDD) == dict.fromkeys(hand.KEEP_TERMS, 0.0)
+
+
+def test_pc_n_as_a_strap_alone(tmp_path, kit):
+    terms, gates = hand.pcn_estimate(latch_netlist(None), kit, VDD)
+    assert gates == 0
+    assert terms == {"oxide": 0.0, "overlap": 0.0, "wiring_pc": close(1e-15 * 2 * VDD), "wiring": 0.0}
+    # a kept net stands still while PC_N rises, and an evaluated node follows PC down in half of the cycles
+    more = latch_netlist(tmp_path, "Cw5 Y_N held 0.5f", "Cw5 Y_N held 0.5f\nCw6 PC_N held 1f\nCw7 PC_N eval 1f")
+    terms, _ = hand.pcn_estimate(more, kit, VDD)
+    assert terms["wiring"] == close(1e-15 * VDD + 1e-15 * 1.5 * VDD)
+
+
+KEEPER = "XK1 held held_n VST VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (KEEPER, KEEPER.replace("held held_n VST", "held held VST"), "VST reaches eval, held through a channel other "
+                                                                "than a pmos keeper"),
+    (KEEPER, KEEPER.replace("held held_n VST VDD tst_pmos", "held held_n VST VSS tst_nmos"),
+     "VST reaches eval, held through a channel other than a pmos keeper"),
+    (KEEPER, KEEPER.replace("held held_n VST", "held A VST"), "other than a pmos keeper gated by the other group"),
+    (KEEPER, KEEPER.replace("held held_n VST", "held eval_n VST"), "which no keeper of the other group holds"),
+    (KEEPER + "\n", "", "XK2: the keeper of held_n is gated by held, which no keeper of the other group holds"),
+    (KEEPER, KEEPER.replace("held held_n VST", "eval held_n VST"), "VST reaches eval through a channel, and so does"),
+    ("Cw5 Y_N held 0.5f", "XR1 held A_N VSS VSS tst_nmos w=1u l=1u", "VSS reaches eval, held through a channel"),
+    ("Cw5 Y_N held 0.5f", "XR1 held_n VSS PC_N VDD tst_pmos w=1u l=1u", "PC_N reaches eval_n, held_n through"),
+    (KEEPER, KEEPER.replace("VST VDD tst_pmos", "VST PC tst_pmos"), "bulk PC is not a static rail"),
+    (KEEPER, KEEPER.replace("tst_pmos", "tst_pfet"), "no subcircuit tst_pfet"),
+])
+def test_what_the_half_latch_estimates_do_not_cover_fails(tmp_path, kit, old, new, message):
+    with pytest.raises(hand.HandError, match=message):
+        cell = latch_netlist(tmp_path, old, new)
+        hand.pc_gross_estimate(cell, kit, VDD)
+        hand.keep_estimate(cell, kit, VDD)
 
 
 # GARBLED AND MISSING INPUTS
@@ -485,19 +638,20 @@ def test_a_missing_run_fails(tmp_path):
 
 # PATHS FROM PC
 
-def path_netlist(text=None):
-    return hand.pc_path_netlist(PC_CELL.read_text() if text is None else text, "flq_bufn_1")
+def path_netlist(text=None, kept=frozenset()):
+    return hand.pc_path_netlist(PC_CELL.read_text() if text is None else text, "flq_bufn_1", kept)
 
 
 def test_each_channel_on_pc_gets_a_source_in_series():
     original = PC_CELL.read_text().splitlines()
-    text, sources = path_netlist()
+    text, sources, keepers, writers = path_netlist()
     lines = text.splitlines()
     assert sources == {"vpath0": "eval", "vpath1": "eval_n"}
+    assert keepers == writers == {}
     assert "XC1 eval eval_n pc_path0 VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in lines
     assert "XC2 eval_n eval pc_path1 VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in lines
-    assert lines[-4:] == ["* 0 V sources in series with the channels on PC", "Vpath0 PC pc_path0 0",
-                          "Vpath1 PC pc_path1 0", ".ends flq_bufn_1"]
+    assert lines[-4:] == ["* 0 V sources in series with the channels on PC, the keepers and the writers",
+                          "Vpath0 PC pc_path0 0", "Vpath1 PC pc_path1 0", ".ends flq_bufn_1"]
 
     # gates on PC, the port list and every other line stay as they were
     assert "XI1 eval PC A VSS tst_nmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in lines
@@ -506,36 +660,37 @@ def test_each_channel_on_pc_gets_a_source_in_series():
 
 
 def test_a_drain_on_pc_gets_the_source():
-    text, sources = path_netlist(edited("XC1 eval eval_n PC VDD", "XC1 PC eval_n eval VDD", PC_CELL))
+    text, sources, _, _ = path_netlist(edited("XC1 eval eval_n PC VDD", "XC1 PC eval_n eval VDD", PC_CELL))
     assert sources["vpath0"] == "eval"
     assert "XC1 pc_path0 eval_n eval VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in text.splitlines()
 
 
 def test_a_continued_device_line_is_joined():
-    text, _ = path_netlist(edited("XC1 eval eval_n PC VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u",
+    text, _, _, _ = path_netlist(edited("XC1 eval eval_n PC VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u",
                                   "XC1 eval eval_n\n+ PC VDD tst_pmos w=1u l=1u\n+ ad=1p pd=4u as=1p ps=4u", PC_CELL))
     assert "XC1 eval eval_n pc_path0 VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in text.splitlines()
     assert not any(line.startswith("+") for line in text.splitlines())
 
 
 def test_a_taken_net_name_is_skipped():
-    text, sources = path_netlist(edited("XO1 Y eval_n VSS VSS", "XO1 Y eval_n pc_path0 VSS", PC_CELL))
+    text, sources, _, _ = path_netlist(edited("XO1 Y eval_n VSS VSS", "XO1 Y eval_n pc_path0 VSS", PC_CELL))
     assert sorted(sources) == ["vpath1", "vpath2"]
     assert "Vpath1 PC pc_path1 0" in text.splitlines()
 
 
 def test_other_subcircuits_stay_as_they_were():
     other = ".subckt flq_bufp_1 Y PC VDD\nXP1 Y VDD PC VDD tst_pmos w=1u l=1u\n.ends flq_bufp_1\n"
-    text, sources = path_netlist(other + PC_CELL.read_text())
+    text, sources, _, _ = path_netlist(other + PC_CELL.read_text())
     assert text.startswith(other)
     assert len(sources) == 2
 
 
-def test_the_paths_fall_into_the_groups():
-    currents, voltages = hand.path_vectors(pc_netlist(None), path_netlist()[1])
-    groups = hand.pc_groups(pc_netlist(None))
+def test_the_paths_fall_into_the_groups(kit):
+    currents, voltages, keeps, writes = hand.path_vectors(pc_netlist(None), kit, path_netlist()[1])
+    groups = hand.pc_groups(pc_netlist(None), kit)
     assert currents == {"i(v.x1.vpath0)": groups.index({"eval"}), "i(v.x1.vpath1)": groups.index({"eval_n"})}
     assert voltages == {"v(x1.eval)": groups.index({"eval"}), "v(x1.eval_n)": groups.index({"eval_n"})}
+    assert keeps == writes == {}
 
 
 def test_pc_on_no_channel_fails():
@@ -553,6 +708,40 @@ def test_pc_on_no_channel_fails():
 def test_a_netlist_the_rewrite_does_not_cover_fails(new, message):
     with pytest.raises(hand.HandError, match=message):
         path_netlist(edited("XC1 eval eval_n PC VDD", new, PC_CELL))
+
+
+def test_keepers_and_writers_get_sources_in_series(kit):
+    original = LATCH_CELL.read_text().splitlines()
+    frame = hand.pc_frame(latch_netlist(None), kit)
+    text, sources, keepers, writers = hand.pc_path_netlist(LATCH_CELL.read_text(), "flq_bufn_1",
+                                                           frame.kept(0) | frame.kept(1))
+    lines = text.splitlines()
+    assert sources == {"vpath0": "eval", "vpath1": "eval_n"}
+    assert writers == {"vwrite2": "held", "vwrite3": "held_n"}
+    assert keepers == {"vkeep4": "held", "vkeep5": "held_n"}
+    assert "XW1 eval PC write_path2 VSS tst_nmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in lines
+    assert "XK2 held_n held keep_path5 VDD tst_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u" in lines
+    # each source's positive terminal faces the net that delivers the current
+    assert lines[-8:] == ["* 0 V sources in series with the channels on PC, the keepers and the writers",
+                          "Vpath0 PC pc_path0 0", "Vpath1 PC pc_path1 0", "Vwrite2 write_path2 held 0",
+                          "Vwrite3 write_path3 held_n 0", "Vkeep4 VST keep_path4 0", "Vkeep5 VST keep_path5 0",
+                          ".ends flq_bufn_1"]
+    # the inverters on the kept nets stay as they were
+    changed = ("XC1", "XC2", "XW1", "XW2", "XK1", "XK2")
+    assert [line for line in original if not line.startswith(changed)] == \
+        [line for line in lines[:-8] + lines[-1:] if not line.startswith(changed)]
+
+    currents, voltages, keeps, writes = hand.path_vectors(latch_netlist(None), kit, sources, keepers, writers)
+    groups = frame.groups
+    held, held_n = (next(index for index, group in enumerate(groups) if net in group) for net in ("held", "held_n"))
+    assert keeps == {"i(v.x1.vkeep4)": held, "i(v.x1.vkeep5)": held_n}
+    assert writes == {"i(v.x1.vwrite2)": held, "i(v.x1.vwrite3)": held_n}
+    assert voltages == {"v(x1.eval)": held, "v(x1.eval_n)": held_n}
+
+
+def test_without_kept_nets_no_keeper_gets_a_source():
+    _, sources, keepers, writers = hand.pc_path_netlist(LATCH_CELL.read_text(), "flq_bufn_1")
+    assert len(sources) == 2 and keepers == writers == {}
 
 
 # SPLIT OF THE RISE QUARTER
@@ -677,6 +866,148 @@ def test_a_garbled_run_file_fails_the_split(tmp_path):
         hand.measure(tmp_path, "toggle", VDD, CURRENTS, VOLTAGES)
 
 
+# SPLIT OF THE KEEPERS
+# The keeper of group p carries KEEP_WRITTEN[p] in a cycle that writes group p and KEEP_OTHER[p] in one that does
+# not, and its writer passes WRITER[p] or WRITER_OTHER[p] into its kept net. They change in the middle of the low
+# quarter with the currents on PC, so a whole cycle holds three and a half quarters of its own current and half a
+# quarter of the next cycle's. The trapezoidal sum takes that step as a ramp over one sample interval, which moves
+# half an interval from the one to the other.
+
+KEEP_WRITTEN, KEEP_OTHER = (2e-6, 7e-6), (3e-6, 11e-6)
+WRITER, WRITER_OTHER = (1e-6, 4e-6), (-5e-6, -6e-6)
+KEEPS = {"i(v.x1.vkeep4)": 0, "i(v.x1.vkeep5)": 1}
+WRITES = {"i(v.x1.vwrite2)": 0, "i(v.x1.vwrite3)": 1}
+
+
+def keep_columns(order, samples=10):
+    columns = split_columns(order, samples=samples)
+    steps = len(columns["time"])
+    columns["v(vst1)"] = [VDD] * steps
+    for name in (*KEEPS, *WRITES):
+        columns[name] = []
+    for step in range(steps):
+        ahead = min((step + samples // 2) // (4 * samples), hand.CYCLES - 1)
+        for name, group in KEEPS.items():
+            columns[name].append((KEEP_WRITTEN if int(order[ahead]) == group else KEEP_OTHER)[group])
+        for name, group in WRITES.items():
+            columns[name].append((WRITER if int(order[ahead]) == group else WRITER_OTHER)[group])
+    return columns
+
+
+def expected_keep(order, samples=10):
+    cycles = range(hand.WARMUP, hand.CYCLES)
+    quarter = hand.QUARTER
+    interval = quarter / samples
+    totals = dict.fromkeys(("write_rise", "other_rise", "write", "other"), 0.0)
+    writer = 0.0
+    for cycle in cycles:
+        group = int(order[cycle])
+        following = int(order[min(cycle + 1, hand.CYCLES - 1)])
+        for kept in (0, 1):
+            account = "write" if kept == group else "other"
+            own = (KEEP_WRITTEN if kept == group else KEEP_OTHER)[kept]
+            later = (KEEP_WRITTEN if kept == following else KEEP_OTHER)[kept]
+            totals[account + "_rise"] += own * quarter
+            totals[account] += own * (3.5 * quarter - interval / 2) + later * (0.5 * quarter + interval / 2)
+        writer += WRITER[group] * quarter
+    return {account: coulombs / len(cycles) for account, coulombs in totals.items()}, writer / len(cycles)
+
+
+@pytest.mark.parametrize("order", ["010101", "101010", "000110", "111001"])
+def test_keep_split_follows_the_written_group(order):
+    accounts, writer = hand.keep_split(keep_columns(order), VDD, KEEPS, WRITES, VOLTAGES)
+    expected, expected_writer = expected_keep(order)
+    for account, coulombs in expected.items():
+        assert accounts[account] == close((coulombs * VDD, coulombs))
+    assert writer == close(expected_writer)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_keep_split_takes_the_keeper_of_the_written_group(first):
+    # one group's keeper carries more in either role, and either group is written first
+    order = f"{first}{first}{first}{1 - first}{first}{1 - first}"
+    accounts, writer = hand.keep_split(keep_columns(order), VDD, KEEPS, WRITES, VOLTAGES)
+    assert accounts["write_rise"][1] == close(sum(KEEP_WRITTEN) / 2 * hand.QUARTER)
+    assert accounts["other_rise"][1] == close(sum(KEEP_OTHER) / 2 * hand.QUARTER)
+    assert writer == close(sum(WRITER) / 2 * hand.QUARTER)
+
+
+@pytest.mark.parametrize("name", ["i(v.x1.vkeep5)", "i(v.x1.vwrite2)", "v(vst1)", "v(x1.eval_n)"])
+def test_a_missing_column_fails_the_keep_split(tmp_path, name):
+    columns = keep_columns("010101")
+    del columns[name]
+    with pytest.raises(hand.HandError, match=f"holds no {re.escape(name)}"):
+        hand.keep_split(columns, VDD, KEEPS, WRITES, VOLTAGES)
+    write_columns(tmp_path, columns)
+    with pytest.raises(hand.HandError, match=f"holds no {re.escape(name)}"):
+        hand.measure(tmp_path, "toggle", VDD, CURRENTS, VOLTAGES, KEEPS, WRITES)
+
+
+@pytest.mark.parametrize("keeps, writes", [({"i(v.x1.vkeep4)": 0}, WRITES), (KEEPS, {"i(v.x1.vwrite3)": 1}),
+                                           ({"i(v.x1.vkeep4)": 0, "i(v.x1.vkeep5)": 0}, WRITES)])
+def test_a_keeper_or_writer_in_one_group_only_fails(keeps, writes):
+    with pytest.raises(hand.HandError, match="a keeper and a writer in each of the two groups"):
+        hand.keep_split(keep_columns("010101"), VDD, keeps, writes, VOLTAGES)
+
+
+def test_keep_split_through_the_run_file(tmp_path):
+    write_columns(tmp_path, keep_columns("101010"))
+    figures = hand.measure(tmp_path, "toggle", VDD, CURRENTS, VOLTAGES, KEEPS, WRITES)
+    expected, expected_writer = expected_keep("101010")
+    assert figures["keep"]["other"] == close((expected["other"] * VDD, expected["other"]))
+    assert figures["writer"] == close(expected_writer)
+
+
+def test_a_garbled_run_file_fails_the_keep_split(tmp_path):
+    write_columns(tmp_path, keep_columns("101010"))
+    run = tmp_path / f"hand_{hand.FREQUENCY_MHZ}mhz_toggle.dat"
+    lines = run.read_text().splitlines()
+    lines[7] = lines[7].rsplit(" ", 1)[0] + " nan?"
+    run.write_text("\n".join(lines) + "\n")
+    with pytest.raises(hand.energy.MeasureError):
+        hand.measure(tmp_path, "toggle", VDD, CURRENTS, VOLTAGES, KEEPS, WRITES)
+
+
+# RATIOS
+# Every row of a second calculation bounds its ratio to the same band, so a ratio just inside and just outside each
+# end must land on its side of it.
+
+RATIO_ROWS = {"hand_pcn_ratio": ("pcn_charge_fc", "pcn_estimate_fc", "pcn_ratio"),
+              "hand_vst_ratio": ("vst_edge_fj", "vst_estimate_fj", "vst_ratio"),
+              "hand_pc_gross_ratio": ("pc_gross_rise_fj", "pc_gross_estimate_fj", "pc_gross_ratio")}
+
+
+def band(name):
+    configuration = tomllib.loads((ROOT / "signoff" / "first.toml").read_text())
+    row = next(row for row in configuration["spec"] if row["name"] == name)
+    goal = next(goal for goal in configuration["goal"] if goal["figure"] == f"spec.{name}")
+    assert row["figure"] == f"stage_hand.{RATIO_ROWS[name][2]}"
+    assert (row["min"], row["max"]) == (goal["min"], goal["max"])
+    return row["min"], row["max"]
+
+
+@pytest.mark.parametrize("name", sorted(RATIO_ROWS))
+@pytest.mark.parametrize("ratio, inside", [(0.709, False), (0.711, True), (1.409, True), (1.411, False)])
+def test_each_ratio_just_past_each_limit(name, ratio, inside):
+    results = {"pcn_charge_fc": 2.0, "pcn_estimate_fc": 2.0, "vst_edge_fj": 25.0, "vst_estimate_fj": 25.0,
+               "pc_gross_rise_fj": 12.0, "pc_gross_estimate_fj": 12.0, "pc_rise_other_fj": 3.0}
+    figure, estimate, printed = RATIO_ROWS[name]
+    results[figure] = results[estimate] * ratio
+    found = hand.ratios(results)
+    least, greatest = band(name)
+    assert found[printed] == close(ratio)
+    assert (least <= found[printed] <= greatest) == inside
+
+
+def test_ratios_without_the_group_written_low():
+    results = {"pcn_charge_fc": 2.0, "pcn_estimate_fc": 2.0, "vst_edge_fj": 30.0, "vst_estimate_fj": 25.0,
+               "pc_gross_rise_fj": 12.0, "pc_gross_estimate_fj": 8.0, "pc_rise_other_fj": 3.0}
+    assert "vst_ratio_without_other" not in hand.ratios(results)
+    found = hand.ratios(results | {"vst_keep_other_fj": 5.0})
+    assert found["vst_ratio_without_other"] == close(1.0)
+    assert found["pc_gross_ratio_without_other"] == close(9.0 / 8.0)
+
+
 # COMMAND
 
 @pytest.fixture
@@ -729,3 +1060,14 @@ def test_deck_holds_the_header_netlist_and_loads(signoff_environment):
 def test_missing_signoff_variable_fails(signoff_environment, monkeypatch, name):
     monkeypatch.delenv(name)
     assert hand.main(["--ngspice", stand_in_ngspice(signoff_environment, "exit 0\n")]) == 1
+
+
+def test_deck_holds_the_keepers_and_writers(signoff_environment, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(LATCH_CELL))
+    hand.main(["--ngspice", stand_in_ngspice(signoff_environment, "exit 0\n")])
+    run = signoff_environment / "run"
+    deck = (run / "hand.sp").read_text()
+    paths = ("i(v.x1.vpath0) i(v.x1.vpath1) v(x1.eval) v(x1.eval_n) i(v.x1.vkeep4) i(v.x1.vkeep5) i(v.x1.vwrite2) "
+             "i(v.x1.vwrite3)")
+    assert f"save v(pc1) v(pcn1) v(vst1) i(vpc1) i(vpcn1) i(vvst1) {paths}" in deck
+    assert "Vkeep4 VST keep_path4 0" in (run / "cell_paths.spice").read_text()

@@ -9,7 +9,7 @@ import pytest
 TESTS = Path(__file__).resolve().parent
 sys.path.insert(0, str(TESTS))
 
-from topology import NetlistError, TopologyMismatch, compare, load_subcircuit  # noqa: E402
+from topology import NetlistError, Subcircuit, TopologyMismatch, compare, load_subcircuit  # noqa: E402
 
 REPOSITORY = TESTS.parent
 FIXTURES = TESTS / "fixtures"
@@ -40,6 +40,7 @@ CELLS = {
     "flq_and2n_1": "QAPGAND2n",
 }
 DEVICE_COUNTS = {"flq_bufn_1": 14, "flq_bufp_1": 14, "flq_xor2n_1": 18, "flq_and2n_1": 18}
+HALF_LATCH_PAIRS = {"flq_bufn_1": 12, "flq_bufp_1": 12, "flq_xor2n_1": 16, "flq_and2n_1": 16}
 DRAFTS = {
     "flq_bufn_1": "draft_bufn.spice",
     "flq_bufp_1": "draft_bufp.spice",
@@ -91,7 +92,60 @@ EXPECTED_BULK_DIFFERENCES = (
 )
 
 
+@dataclass(frozen=True)
+class FrameChange:
+    thesis_subckt: str
+    removed: tuple    # thesis devices without a counterpart
+    added: tuple      # our devices without a counterpart, as "NAME DRAIN GATE SOURCE BULK MODEL"
+    reason: str
+
+
+HALF_LATCH = (
+    "flqgen architecture, Deviations from the thesis: the half latch replaces the transmission-gate devices on "
+    "PC_N, because the held nodes drooped 36 to 41% of VST from their rails and drew a steady VST current. The "
+    "device on PC writes the held nodes and a cross-coupled keeper pair restores the rail that it passes poorly."
+)
+N_KEEPERS = ("MK1 held held_n VST VDD sg13_lv_pmos", "MK2 held_n held VST VDD sg13_lv_pmos")
+P_KEEPERS = ("MK1 held held_n VSS VSS sg13_lv_nmos", "MK2 held_n held VSS VSS sg13_lv_nmos")
+
+FRAME_CHANGES = (
+    FrameChange("QAPGBUFn", ("xMNTb", "xMNbtb"), N_KEEPERS, HALF_LATCH),
+    FrameChange("QAPGBUFp", ("xMNTb", "xMNbtb"), P_KEEPERS, HALF_LATCH),
+    FrameChange("QAPGXOR2n", ("xMNtb", "xMNbtb"), N_KEEPERS, HALF_LATCH),
+    FrameChange("QAPGAND2n", ("xMN1tb", "xMN1btb"), N_KEEPERS, HALF_LATCH),
+)
+
+
 # HELPERS
+def without(subcircuit, names):
+    return Subcircuit(subcircuit.name, subcircuit.ports, [d for d in subcircuit.devices if d.name not in names],
+                      subcircuit.origin)
+
+
+def apply_changes(reference, candidate, changes):
+    """Take the listed devices out of both netlists; a listed device that is not there is a problem."""
+    problems, removed, added = [], set(), {}
+    for change in changes:
+        if change.thesis_subckt != reference.name:
+            continue
+        removed |= set(change.removed)
+        for text in change.added:
+            added[text.split()[0]] = text
+    thesis_names = {device.name for device in reference.devices}
+    for name in sorted(removed - thesis_names):
+        problems.append(f"listed removal names {name}, which {reference.name} does not have")
+    # the letter of a device (M in CDL, X in SPICE) is left out of the match
+    ours = {device.name[1:]: device for device in candidate.devices}
+    for name, text in sorted(added.items()):
+        device = ours.get(name[1:])
+        if device is None:
+            problems.append(f"listed addition {name} is not in our netlist")
+        elif device.text().split()[1:] != text.split()[1:]:
+            problems.append(f"listed addition {name} reads {device.text()!r}, not {text!r}")
+    taken = {ours[name[1:]].name for name in added if name[1:] in ours}
+    return without(reference, removed), without(candidate, taken), problems
+
+
 def thesis_subckt(name):
     return load_subcircuit(FIXTURES / f"{name}.sp", name, set(MODEL_MAP), numeric_parameters=False,
                            device_letters="x")
@@ -106,9 +160,11 @@ def port_map_for(reference):
     return {net: ours for net, ours in PORT_MAP.items() if net in reference.ports or net in THESIS_GLOBALS}
 
 
-def check_against_thesis(path, cell, device_letters="M", listed=EXPECTED_BULK_DIFFERENCES):
+def check_against_thesis(path, cell, device_letters="M", listed=EXPECTED_BULK_DIFFERENCES, changes=()):
     reference = thesis_subckt(CELLS[cell])
-    comparison = compare(reference, our_cell(path, cell, device_letters), port_map_for(reference), MODEL_MAP)
+    reference, candidate, listed_problems = apply_changes(reference, our_cell(path, cell, device_letters), changes)
+    assert not listed_problems, f"{cell} against {reference.name}:\n" + "\n".join(listed_problems)
+    comparison = compare(reference, candidate, port_map_for(reference), MODEL_MAP)
 
     found = {
         (difference.reference_device, difference.reference_bulk, difference.candidate_bulk): difference
@@ -184,10 +240,60 @@ def test_generated_schematic_matches_thesis(cell, view):
     if not path.is_file():
         pytest.fail(f"{view}/{cell}.{view} is missing, so there is no schematic to compare with "
                     f"{CELLS[cell]} of the thesis. The generator writes it.")
-    comparison = check_against_thesis(path, cell, VIEWS[view])
+    comparison = check_against_thesis(path, cell, VIEWS[view], changes=FRAME_CHANGES)
 
-    assert len(comparison.pairs) == DEVICE_COUNTS[cell]
+    assert len(comparison.pairs) == HALF_LATCH_PAIRS[cell]
     assert comparison.net_map == INTERNAL_NETS[CELLS[cell]]
+
+
+def half_latch_draft(tmp_path, cell, replacements=()):
+    """The draft of a cell with the PC_N devices replaced by the keepers of its gate type."""
+    text = (CASES / DRAFTS[cell]).read_text()
+    keepers = P_KEEPERS if cell == "flq_bufp_1" else N_KEEPERS
+    lines = [line for line in text.splitlines() if not line.startswith("MTB")]
+    ends = lines.index(".ENDS")
+    lines[ends:ends] = [f"{keeper} w=0.30u l=0.13u ng=1 m=1" for keeper in keepers]
+    text = "\n".join(lines) + "\n"
+    for old, new in replacements:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / f"{cell}{Path(DRAFTS[cell]).suffix}"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_half_latch_draft_matches_thesis_with_the_listed_changes(tmp_path, cell):
+    comparison = check_against_thesis(half_latch_draft(tmp_path, cell), cell, changes=FRAME_CHANGES)
+
+    assert len(comparison.pairs) == HALF_LATCH_PAIRS[cell]
+
+
+@pytest.mark.parametrize("old, new, complaint", [
+    ("MK1 held held_n VST", "MK1 held held VST", "listed addition MK1 reads"),
+    ("MK2 held_n held VST VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1\n", "", "listed addition MK2 is not in our netlist"),
+    ("MK2 held_n held VST VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1\n",
+     "MK2 held_n held VST VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1\nMK3 held held_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n",
+     "without a counterpart"),
+    ("MT1 eval PC held", "MT1 eval PC_N held", "without a counterpart"),
+], ids=["keeper_gate_on_its_own_node", "keeper_dropped", "unlisted_keeper", "writer_on_pc_n"])
+def test_other_half_latch_change_fails(tmp_path, old, new, complaint):
+    path = half_latch_draft(tmp_path, "flq_bufn_1", [(old, new)])
+
+    with pytest.raises(AssertionError, match=complaint):
+        check_against_thesis(path, "flq_bufn_1", changes=FRAME_CHANGES)
+
+
+def test_thesis_frame_against_the_half_latch_changes_fails():
+    with pytest.raises(AssertionError, match="listed addition MK1 is not in our netlist"):
+        check_against_thesis(CASES / DRAFTS["flq_bufn_1"], "flq_bufn_1", changes=FRAME_CHANGES)
+
+
+def test_listed_removal_of_a_device_the_thesis_lacks_fails(tmp_path):
+    changes = FRAME_CHANGES + (FrameChange("QAPGBUFn", ("xMNX",), (), HALF_LATCH),)
+
+    with pytest.raises(AssertionError, match="listed removal names xMNX, which QAPGBUFn does not have"):
+        check_against_thesis(half_latch_draft(tmp_path, "flq_bufn_1"), "flq_bufn_1", changes=changes)
 
 
 @pytest.mark.parametrize("view, old, new, complaint", [

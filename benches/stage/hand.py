@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 from string import Template
 
@@ -511,8 +512,31 @@ def neighbours(netlist, group):
     return found
 
 
-def pc_groups(netlist):
-    """The two groups that PC charges through a channel, one in each rising edge."""
+Keeper = namedtuple("Keeper", "device rail net group")
+
+
+class Frame:
+    """The two groups that PC charges through a channel, the input that each reaches, and the keepers that restore
+    a group's nets from a high rail once the other group is written low."""
+
+    def __init__(self, groups, inputs, keepers):
+        self.groups = groups
+        self.inputs = inputs
+        self.keepers = keepers
+
+    def kept(self, index):
+        return {keeper.net for keeper in self.keepers if keeper.group == index}
+
+
+def kind_of(kit, device):
+    kind = {1: "nmos", -1: "pmos"}.get(round(kit.device(device)["type"]))
+    if kind is None:
+        raise HandError(f"{device.name}: the type of its model card is neither +1 nor -1")
+    return kind
+
+
+def pc_frame(netlist, kit):
+    """The groups, inputs and keepers of a cell whose two groups PC writes in turn, one in each rising edge."""
     if CLOCK not in netlist.ports:
         raise HandError(f"{netlist.cell}: no port PC")
     if CLOCK not in netlist.device_nets():
@@ -528,32 +552,71 @@ def pc_groups(netlist):
         raise HandError(f"{netlist.cell}: the estimate covers two groups of nets that PC charges through a channel, "
                         f"one written in each edge, and finds {len(groups)}")
 
-    # A group may reach only its data input beside PC. A rail or PC_N would charge it too, an output has a level
-    # of its own, and an input that both groups reach would leave the written level unknown.
+    # A group may reach only its data input and, through a pmos keeper gated by the other group, a high rail. Any
+    # other rail or PC_N would charge it too, an output has a level of its own, and an input that both groups reach
+    # would leave the written level unknown.
     rails = HIGH_RAILS | LOW_RAILS
-    inputs = []
-    for group in groups:
-        found = neighbours(netlist, group)
-        if supplies := sorted(found & (rails | {CLOCK_N})):
+    inputs, keepers = [], []
+    for index, group in enumerate(groups):
+        for device in netlist.devices:
+            supplies = [net for net in device.channel if net in rails | {CLOCK_N}]
+            if len(supplies) != 1 or not set(device.channel) & group:
+                continue
+            net = next(net for net in device.channel if net in group)
+            if supplies[0] in HIGH_RAILS and device.gate in groups[1 - index] and kind_of(kit, device) == "pmos":
+                if net in reached:
+                    raise HandError(f"{netlist.cell}: {supplies[0].upper()} reaches {net} through a channel, and so "
+                                    "does PC, which the estimate does not cover")
+                keepers.append(Keeper(device, supplies[0], net, index))
+                continue
             raise HandError(f"{netlist.cell}: {supplies[0].upper()} reaches {', '.join(sorted(group))} through a "
-                            "channel, so PC does not charge it alone, which the estimate does not cover")
+                            "channel other than a pmos keeper gated by the other group, so PC does not charge it "
+                            "alone, which the estimate does not cover")
+        found = neighbours(netlist, group) - rails
         if driven := sorted(port for port in found if neighbours(netlist, {port}) & rails):
             raise HandError(f"{netlist.cell}: {driven[0].upper()} is driven from a rail and reaches "
                             f"{', '.join(sorted(group))} through a channel, which the estimate does not cover")
         inputs.append(found)
     if shared := sorted(inputs[0] & inputs[1]):
         raise HandError(f"{netlist.cell}: both groups reach {shared[0].upper()} through a channel")
-    return groups
+
+    # A keeper is off while the other group holds its kept net high and turns on once the edge writes it low
+    frame = Frame(groups, inputs, keepers)
+    for keeper in keepers:
+        if keeper.device.gate not in frame.kept(1 - keeper.group):
+            raise HandError(f"{keeper.device.name}: the keeper of {keeper.net} is gated by {keeper.device.gate}, which "
+                            "no keeper of the other group holds, so it can't be told when it conducts")
+    return frame
 
 
-def edge_levels(netlist, charged, other, vdd):
-    """Known levels ({net: volts}) at the start and at the end of a rising PC edge that writes charged high."""
-    start = {net: vdd for net in HIGH_RAILS} | {net: 0.0 for net in LOW_RAILS} | {CLOCK_N: vdd}
-    start |= {net: 0.0 for net in charged | other | {CLOCK}}
-    start |= {net: vdd for net in neighbours(netlist, charged)}
-    start |= {net: 0.0 for net in neighbours(netlist, other)}
-    end = start | {net: vdd for net in charged | {CLOCK}} | {CLOCK_N: 0.0}
-    return start, end
+def pc_groups(netlist, kit):
+    return pc_frame(netlist, kit).groups
+
+
+def with_outputs(netlist, kit, levels, vdd):
+    """levels and, for each net without one that a pmos from a high rail and an nmos to a low rail drive from one
+    gate of known level, the inverse of that gate."""
+    found = dict(levels)
+    for net in sorted(netlist.nets() - set(levels)):
+        drivers = [device for device in netlist.devices if net in device.channel
+                   and set(device.channel) & (HIGH_RAILS | LOW_RAILS)]
+        ups = [device for device in drivers if set(device.channel) & HIGH_RAILS and kind_of(kit, device) == "pmos"]
+        downs = [device for device in drivers if set(device.channel) & LOW_RAILS and kind_of(kit, device) == "nmos"]
+        gates = {device.gate for device in drivers}
+        if ups and downs and len(ups) + len(downs) == len(drivers) and len(gates) == 1 and gates <= set(levels):
+            found[net] = vdd - levels[gates.pop()]
+    return found
+
+
+def edge_levels(netlist, kit, frame, written, vdd):
+    """Known levels ({net: volts}) at the start and at the end of a rising PC edge that writes group written high.
+    The other group starts low but for its kept nets and ends low."""
+    charged, other = frame.groups[written], frame.groups[1 - written]
+    start = {net: vdd for net in HIGH_RAILS} | {net: 0.0 for net in LOW_RAILS} | {CLOCK_N: vdd, CLOCK: 0.0}
+    start |= {net: 0.0 for net in charged | other} | {net: vdd for net in frame.kept(1 - written)}
+    start |= {net: vdd for net in frame.inputs[written]} | {net: 0.0 for net in frame.inputs[1 - written]}
+    end = start | {net: vdd for net in charged | {CLOCK}} | {net: 0.0 for net in other} | {CLOCK_N: 0.0}
+    return with_outputs(netlist, kit, start, vdd), with_outputs(netlist, kit, end, vdd)
 
 
 def inversion(kind, gate, channel, vdd):
@@ -570,28 +633,31 @@ def inversion(kind, gate, channel, vdd):
     return 1 if vdd in channel else None
 
 
-PC_TERMS = ("gates", "wiring", "wiring_pc_n", "junction", "group")
+Charge = namedtuple("Charge", "term net other device coulombs")
 
 
-def pc_edge_charge(netlist, kit, vdd, charged, other):
-    """{term: coulombs} that PC delivers in one rising edge that takes charged from VSS to vdd. The other group
-    and every port but PC_N are taken to stand still."""
-    inside = charged | {CLOCK}
-    start, end = edge_levels(netlist, charged, other, vdd)
+def edge_charge(netlist, kit, vdd, inside, edge, feeds=frozenset()):
+    """[Charge] that the nets of inside take as they rise together from VSS to vdd, each capacitance across the
+    change of the net at its far end (term capacitor, overlap, gate_bulk, oxide or junction). A channel that turns
+    on or off with its gate in inside gives its charge to the gate, and one whose ends are all in inside or feeds
+    takes it from them."""
+    start, end = edge
     rails = {net: vdd for net in HIGH_RAILS} | {net: 0.0 for net in LOW_RAILS}
 
     def step(net):
-        return 2 * vdd if net == CLOCK_N else vdd   # across a capacitance from inside to net
+        # across a capacitance from inside to net; a net of unknown level is taken to stand still
+        if net in start and net in end:
+            return vdd - (end[net] - start[net])
+        return vdd
 
-    terms = dict.fromkeys(PC_TERMS, 0.0)
+    found = []
 
     # extracted capacitors
     for _, first, second, farads in netlist.capacitors:
         if (first in inside) == (second in inside):
             continue
         near, far = (first, second) if first in inside else (second, first)
-        key = "group" if near != CLOCK else "wiring_pc_n" if far == CLOCK_N else "wiring"
-        terms[key] += farads * step(far)
+        found.append(Charge("capacitor", near, far, None, farads * step(far)))
 
     # devices
     for device in netlist.devices:
@@ -604,31 +670,31 @@ def pc_edge_charge(netlist, kit, vdd, charged, other):
         if device.gate == CLOCK and capacitances.kind != "nmos":
             raise HandError(f"{device.name}: a pmos gated by PC belongs to a P-type cell, which the estimate does "
                             "not cover")
-        key = "gates" if device.gate == CLOCK else "group"
 
         # overlap and fringe
         for net in device.channel:
             if (net in inside) != (device.gate in inside):
-                terms[key] += capacitances.overlap * step(net if device.gate in inside else device.gate)
+                near, far = (device.gate, net) if device.gate in inside else (net, device.gate)
+                found.append(Charge("overlap", near, far, device, capacitances.overlap * step(far)))
         if device.gate in inside:
-            terms[key] += capacitances.gate_bulk * vdd
+            found.append(Charge("gate_bulk", device.gate, device.bulk, device, capacitances.gate_bulk * vdd))
 
         # oxide: what the channel holds at the end less what it held at the start
         before, after = (inversion(capacitances.kind, levels.get(device.gate),
                                    [levels.get(net) for net in device.channel], vdd) for levels in (start, end))
         if before is None or after is None:
-            unknown = [net for net in (device.gate, *device.channel) if net not in start]
+            unknown = [net for net in (device.gate, *device.channel) if net not in start or net not in end]
             raise HandError(f"{device.name}: the level of {unknown[0].upper()} is not known, so it can't be told "
                             "whether the channel conducts")
         channel = (after - before) * capacitances.oxide * vdd
-        inner = [net in inside for net in device.channel]
-        if channel and device.gate in inside and not any(inner):
-            terms[key] -= channel
-        elif channel and device.gate not in inside and all(inner):
-            terms[key] += channel
+        if channel and device.gate in inside and not set(device.channel) & inside:
+            found.append(Charge("oxide", device.gate, None, device, -channel))
+        elif channel and device.gate not in inside and set(device.channel) <= inside | feeds:
+            found.append(Charge("oxide", next(net for net in device.channel if net in inside), None, device,
+                                channel))
         elif channel:
-            raise HandError(f"{device.name}: its channel charge would split between PC and another net, which the "
-                            "estimate does not cover")
+            raise HandError(f"{device.name}: its channel charge would split between the nets that the estimate "
+                            "charges and another net, which it does not cover")
 
         # junctions
         sign = 1.0 if capacitances.kind == "nmos" else -1.0
@@ -637,22 +703,64 @@ def pc_edge_charge(netlist, kit, vdd, charged, other):
             net = getattr(device, terminal)
             if net in inside:
                 charge = capacitances.junction_charge(terminal, sign * (0.0 - bulk), sign * (vdd - bulk))
-                terms["junction" if net == CLOCK else "group"] += charge
+                found.append(Charge("junction", net, device.bulk, device, charge))
+    return found
+
+
+PC_TERMS = ("gates", "wiring", "wiring_pc_n", "junction", "group")
+KEEP_TERMS = ("wiring", "devices", "junction")
+
+
+def pc_edge_charge(netlist, kit, vdd, frame, written):
+    """{term: coulombs} that PC delivers in one rising edge that writes group written high. PC charges the nets of
+    that group but its kept nets, which the keepers charge from their rail."""
+    inside = (frame.groups[written] - frame.kept(written)) | {CLOCK}
+    terms = dict.fromkeys(PC_TERMS, 0.0)
+    for charge in edge_charge(netlist, kit, vdd, inside, edge_levels(netlist, kit, frame, written, vdd)):
+        if charge.term == "capacitor":
+            key = "group" if charge.net != CLOCK else "wiring_pc_n" if charge.other == CLOCK_N else "wiring"
+        elif charge.term == "junction":
+            key = "junction" if charge.net == CLOCK else "group"
+        else:
+            key = "gates" if charge.device.gate == CLOCK else "group"
+        terms[key] += charge.coulombs
+    return terms
+
+
+def keep_edge_charge(netlist, kit, vdd, frame, written):
+    """{term: coulombs} that the keepers deliver from their rail in one rising PC edge that writes group written
+    high, charging its kept nets."""
+    inside = frame.kept(written)
+    feeds = {keeper.rail for keeper in frame.keepers if keeper.group == written}
+    terms = dict.fromkeys(KEEP_TERMS, 0.0)
+    if inside:
+        for charge in edge_charge(netlist, kit, vdd, inside, edge_levels(netlist, kit, frame, written, vdd), feeds):
+            key = {"capacitor": "wiring", "junction": "junction"}.get(charge.term, "devices")
+            terms[key] += charge.coulombs
     return terms
 
 
 def pc_gross_estimate(netlist, kit, vdd):
-    """{term: coulombs} that PC delivers in one rising edge with toggling data, which charges each group in turn."""
-    first, second = pc_groups(netlist)
-    edges = (pc_edge_charge(netlist, kit, vdd, first, second), pc_edge_charge(netlist, kit, vdd, second, first))
+    """{term: coulombs} that PC delivers in one rising edge with toggling data, which writes each group in turn."""
+    frame = pc_frame(netlist, kit)
+    edges = [pc_edge_charge(netlist, kit, vdd, frame, written) for written in (0, 1)]
     return {term: (edges[0][term] + edges[1][term]) / 2 for term in PC_TERMS}
 
 
-# PATHS FROM PC
+def keep_estimate(netlist, kit, vdd):
+    """{term: coulombs} that the keepers deliver in one rising edge with toggling data."""
+    frame = pc_frame(netlist, kit)
+    edges = [keep_edge_charge(netlist, kit, vdd, frame, written) for written in (0, 1)]
+    return {term: (edges[0][term] + edges[1][term]) / 2 for term in KEEP_TERMS}
 
-def pc_path_netlist(text, cell):
-    """The netlist text with a 0 V source in series with the PC end of every channel on PC, and {source: net at the
-    other end of its channel}. Nothing else changes."""
+
+# PATHS FROM PC AND THE KEEPERS
+
+def pc_path_netlist(text, cell, kept=frozenset()):
+    """The netlist text with a 0 V source in series with the PC end of every channel on PC, the rail end of every
+    channel from a rail into a net of kept (a keeper) and the kept end of every other channel on a net of kept (a
+    writer), and {source: net at the other end of its channel} of the first, {source: kept net} of the second and
+    of the third. Nothing else changes."""
     netlist = parse_netlist(text, "netlist", cell)
     if not any(CLOCK in device.channel for device in netlist.devices):
         raise HandError(f"{cell}: PC is on no channel, so its current can't be split by path")
@@ -662,7 +770,7 @@ def pc_path_netlist(text, cell):
     start = next(index for index, (_, line) in enumerate(found) if line.split()[0].lower() == ".subckt"
                  and len(line.split()) > 1 and line.split()[1].lower() == cell.lower())
 
-    sources, added, number = {}, [], 0
+    sources, keepers, writers, added, number = {}, {}, {}, [], 0
     for indices, line in found[start + 1:]:
         fields = line.split()
         if fields[0].lower() == ".ends":
@@ -674,52 +782,109 @@ def pc_path_netlist(text, cell):
             raise HandError(f"{fields[0]}: a parameter stands among its nets")
         nets = [field.lower() for field in fields[1:5]]
         ends_on_clock = [position for position in (0, 2) if nets[position] == CLOCK]
-        if not ends_on_clock:
-            continue
+        ends_on_rail = [position for position in (0, 2) if nets[position] in HIGH_RAILS | LOW_RAILS
+                        and nets[2 - position] in kept]
+        ends_kept = [position for position in (0, 2) if nets[position] in kept
+                     and nets[2 - position] not in kept | HIGH_RAILS | LOW_RAILS | {CLOCK}]
         if len(ends_on_clock) == 2:
             raise HandError(f"{fields[0]}: both ends of its channel are on PC")
-        while f"pc_path{number}" in taken:
+        if not ends_on_clock and not ends_on_rail and not ends_kept:
+            continue
+        while any(f"{prefix}_path{number}" in taken for prefix in ("pc", "keep", "write")):
             number += 1
-        position = ends_on_clock[0]
-        sources[f"vpath{number}"] = nets[2 - position]
-        added.append(f"Vpath{number} {fields[1 + position]} pc_path{number} 0")
-        fields[1 + position] = f"pc_path{number}"
+        # each source's positive terminal faces the net that delivers the current
+        if ends_on_clock:
+            position = ends_on_clock[0]
+            sources[f"vpath{number}"] = nets[2 - position]
+            added.append(f"Vpath{number} {fields[1 + position]} pc_path{number} 0")
+            fields[1 + position] = f"pc_path{number}"
+        elif ends_on_rail:
+            position = ends_on_rail[0]
+            keepers[f"vkeep{number}"] = nets[2 - position]
+            added.append(f"Vkeep{number} {fields[1 + position]} keep_path{number} 0")
+            fields[1 + position] = f"keep_path{number}"
+        else:
+            position = ends_kept[0]
+            writers[f"vwrite{number}"] = nets[position]
+            added.append(f"Vwrite{number} write_path{number} {fields[1 + position]} 0")
+            fields[1 + position] = f"write_path{number}"
         number += 1
         lines[indices[0]] = " ".join(fields)
         for index in indices[1:]:
             lines[index] = None
 
-    lines[ends] = "\n".join(["* 0 V sources in series with the channels on PC", *added, lines[ends]])
-    return "\n".join(line for line in lines if line is not None) + "\n", sources
+    lines[ends] = "\n".join(["* 0 V sources in series with the channels on PC, the keepers and the writers", *added,
+                             lines[ends]])
+    return "\n".join(line for line in lines if line is not None) + "\n", sources, keepers, writers
 
 
-def path_vectors(netlist, sources):
-    """{current vector: group} of every source of pc_path_netlist in the deck's instance, and {voltage vector: group}
-    of the net beyond it, the groups numbered as pc_groups gives them."""
-    groups = pc_groups(netlist)
-    currents, voltages = {}, {}
-    for source, beyond in sources.items():
-        group = next(index for index, nets in enumerate(groups) if beyond in nets)
-        currents[f"i(v.x1.{source})"] = group
-        voltages[f"v(x1.{beyond})"] = group
-    return currents, voltages
+def path_vectors(netlist, kit, sources, keepers=None, writers=None):
+    """{current vector: group} of every source on PC of pc_path_netlist in the deck's instance, {voltage vector:
+    group} of the net beyond it, and {current vector: group} of every source on a keeper and on a writer, the groups
+    numbered as pc_frame gives them."""
+    groups = pc_groups(netlist, kit)
+
+    def group_of(net):
+        return next(index for index, nets in enumerate(groups) if net in nets)
+
+    currents = {f"i(v.x1.{source})": group_of(beyond) for source, beyond in sources.items()}
+    voltages = {f"v(x1.{beyond})": group_of(beyond) for beyond in sources.values()}
+    keeps = {f"i(v.x1.{source})": group_of(net) for source, net in (keepers or {}).items()}
+    writes = {f"i(v.x1.{source})": group_of(net) for source, net in (writers or {}).items()}
+    return currents, voltages, keeps, writes
+
+
+def measured_cycles(columns):
+    times = columns["time"]
+    cycles = int(math.floor((times[-1] - times[0]) / (4 * QUARTER) + 1e-9)) - WARMUP
+    if cycles < 2:
+        raise HandError(f"the toggling run holds {max(cycles, 0)} cycles after the warm-up, too few to write both "
+                        "groups")
+    return range(WARMUP, WARMUP + cycles)
+
+
+def written_groups(columns, vdd, voltages):
+    """{cycle: group} that each rising edge writes, the group whose nets rise by more than half of VDD over the
+    rise quarter. Each group must be written in half of the cycles."""
+    for name in ("time", *voltages):
+        if name not in columns:
+            raise HandError(f"the toggling run holds no {name}")
+    if set(voltages.values()) != {0, 1}:
+        raise HandError("the split needs a watched net in each of the two groups")
+    times = columns["time"]
+    cycles = measured_cycles(columns)
+    found = {}
+    for cycle in cycles:
+        start = cycle * 4 * QUARTER
+        stop = min(start + QUARTER, times[-1])
+        risen = [set(), set()]
+        for name, group in voltages.items():
+            swing = energy.interpolate(times, columns[name], stop) - energy.interpolate(times, columns[name], start)
+            risen[group].add(swing > vdd / 2)
+        if any(len(flags) > 1 for flags in risen):
+            raise HandError(f"cycle {cycle}: the nets of one group disagree on whether the edge writes it")
+        written = [group for group, flags in enumerate(risen) if True in flags]
+        if len(written) != 1:
+            raise HandError(f"cycle {cycle}: {'no' if not written else 'each'} group rises by more than half of VDD "
+                            "in the rise quarter")
+        found[cycle] = written[0]
+    writes = [list(found.values()).count(group) for group in (0, 1)]
+    if writes[0] != writes[1]:
+        raise HandError(f"the toggling run writes one group in {max(writes)} of {len(cycles)} cycles, where toggling "
+                        "data writes each in turn")
+    return found
 
 
 def rise_split(columns, vdd, currents, voltages):
     """{account: (J, C)} a cycle that PC delivers in the rise quarter through the channels into the group that the
-    edge writes (write), through those into the other group (other) and through everything else (rest). The group
-    whose nets rise by more than half of VDD over the quarter is the one written."""
-    for name in ("time", "v(pc1)", "i(vpc1)", *currents, *voltages):
+    edge writes (write), through those into the other group (other) and through everything else (rest)."""
+    for name in ("time", "v(pc1)", "i(vpc1)", *currents):
         if name not in columns:
             raise HandError(f"the toggling run holds no {name}")
-    if set(currents.values()) != {0, 1} or set(voltages.values()) != {0, 1}:
+    if set(currents.values()) != {0, 1}:
         raise HandError("the split needs a channel and a watched net in each of the two groups")
+    written = written_groups(columns, vdd, voltages)
     times = columns["time"]
-    period = 4 * QUARTER
-    cycles = int(math.floor((times[-1] - times[0]) / period + 1e-9)) - WARMUP
-    if cycles < 2:
-        raise HandError(f"the toggling run holds {max(cycles, 0)} cycles after the warm-up, too few to write both "
-                        "groups")
 
     # ngspice counts current into the positive terminal, which is PC for the sources on the channels
     clock = columns["v(pc1)"]
@@ -731,46 +896,56 @@ def rise_split(columns, vdd, currents, voltages):
                 energy.integrate(times, flows[name], start, stop))
 
     totals = {account: [0.0, 0.0] for account in ("write", "other", "rest")}
-    writes = [0, 0]
-    for cycle in range(WARMUP, WARMUP + cycles):
-        start = cycle * period
+    for cycle, group_written in written.items():
+        start = cycle * 4 * QUARTER
         stop = min(start + QUARTER, times[-1])
-
-        # group written
-        risen = [set(), set()]
-        for name, group in voltages.items():
-            swing = energy.interpolate(times, columns[name], stop) - energy.interpolate(times, columns[name], start)
-            risen[group].add(swing > vdd / 2)
-        if any(len(flags) > 1 for flags in risen):
-            raise HandError(f"cycle {cycle}: the nets of one group disagree on whether the edge writes it")
-        written = [group for group, flags in enumerate(risen) if True in flags]
-        if len(written) != 1:
-            raise HandError(f"cycle {cycle}: {'no' if not written else 'each'} group rises by more than half of VDD "
-                            "in the rise quarter")
-        writes[written[0]] += 1
-
-        # energy and charge by path
         rest = list(rise("pc", start, stop))
         for name, group in currents.items():
             joules, coulombs = rise(name, start, stop)
-            account = totals["write" if group == written[0] else "other"]
+            account = totals["write" if group == group_written else "other"]
             account[0] += joules
             account[1] += coulombs
             rest[0] -= joules
             rest[1] -= coulombs
         totals["rest"][0] += rest[0]
         totals["rest"][1] += rest[1]
+    return {account: (joules / len(written), coulombs / len(written)) for account, (joules, coulombs) in totals.items()}
 
-    if writes[0] != writes[1]:
-        raise HandError(f"the toggling run writes one group in {max(writes)} of {cycles} cycles, where toggling data "
-                        "writes each in turn")
-    return {account: (joules / cycles, coulombs / cycles) for account, (joules, coulombs) in totals.items()}
+
+def keep_split(columns, vdd, keeps, writes, voltages):
+    """{account: (J, C)} a cycle that VST delivers through the keepers of the group that the rising edge writes
+    (write) and of the other group (other), in the rise quarter (write_rise, other_rise) and over the cycle, and the
+    charge a cycle that the writers pass into the kept nets of the written group in the rise quarter (C)."""
+    for name in ("time", "v(vst1)", *keeps, *writes):
+        if name not in columns:
+            raise HandError(f"the toggling run holds no {name}")
+    if set(keeps.values()) != {0, 1} or set(writes.values()) != {0, 1}:
+        raise HandError("the split needs a keeper and a writer in each of the two groups")
+    written = written_groups(columns, vdd, voltages)
+    times = columns["time"]
+    powers = {name: [volts * amps for volts, amps in zip(columns["v(vst1)"], columns[name])] for name in keeps}
+    totals = {account: [0.0, 0.0] for account in ("write_rise", "other_rise", "write", "other")}
+    writer = 0.0
+    for cycle, group_written in written.items():
+        start = cycle * 4 * QUARTER
+        for name, group in keeps.items():
+            account = "write" if group == group_written else "other"
+            for suffix, stop in (("_rise", start + QUARTER), ("", start + 4 * QUARTER)):
+                stop = min(stop, times[-1])
+                totals[account + suffix][0] += energy.integrate(times, powers[name], start, stop)
+                totals[account + suffix][1] += energy.integrate(times, columns[name], start, stop)
+        for name, group in writes.items():
+            if group == group_written:
+                writer += energy.integrate(times, columns[name], start, min(start + QUARTER, times[-1]))
+    accounts = {account: (joules / len(written), coulombs / len(written)) for account, (joules, coulombs) in
+                totals.items()}
+    return accounts, writer / len(written)
 
 
 # BENCH
 
 DECK = Template("""\
-flq hand check of ${cell}: PC gross energy, PC_N charge and VST energy of one output edge
+flq hand check of ${cell}: PC gross energy, PC_N charge and VST energy of a toggling cycle
 
 .include ${header}
 .include ${netlist}
@@ -844,10 +1019,11 @@ def simulate(folder, ngspice):
         raise HandError(f"ngspice: '{match.group(0).strip()}', see ngspice.log")
 
 
-def measure(folder, data, vdd, currents=None, voltages=None):
+def measure(folder, data, vdd, currents=None, voltages=None, keeps=None, writes=None):
     """Figures a cycle of one run: PC_N charge while PC_N rises (C), VST energy (J), PC gross energy by quarter
     (J), PC net energy of the rise quarter (J), the charge that PC delivers in the rise quarter (C), the charge it
-    delivers less what it takes back over the cycle (C), and with currents and voltages the split of rise_split."""
+    delivers less what it takes back over the cycle (C), with currents and voltages the split of rise_split, and
+    with keeps that of keep_split."""
     columns = energy.read_waveforms(Path(folder) / f"hand_{FREQUENCY_MHZ}mhz_{data}.dat")
     stop = CYCLES * 4 * QUARTER
     times = columns["time"]
@@ -879,6 +1055,8 @@ def measure(folder, data, vdd, currents=None, voltages=None):
     }
     if currents is not None:
         figures["split"] = rise_split(columns, vdd, currents, voltages)
+    if keeps:
+        figures["keep"], figures["writer"] = keep_split(columns, vdd, keeps, writes or {}, voltages)
     return figures
 
 
@@ -892,6 +1070,7 @@ def estimates(netlist, kit, vdd, load):
     pc_charge = sum(pc_terms.values())
     if pc_charge <= 0:
         raise HandError("the PC gross estimate is not positive")
+    keep_terms = keep_estimate(netlist, kit, vdd)
     return {
         # A linear ramp from 0 to V that charges a capacitance in step with its own voltage delivers the integral
         # of v dQ, which is Q V / 2 (C V^2 / 2), not Q V. That holds for the coupling to PC_N as well, whose
@@ -908,15 +1087,19 @@ def estimates(netlist, kit, vdd, load):
         "vst_load_ff": load * 1e15,
         "vst_own_y_ff": own[0] * 1e15,
         "vst_own_y_n_ff": own[1] * 1e15,
-        # one rising edge a cycle of a toggling input, on Y and Y_N in turn
-        "vst_estimate_fj": (load + sum(own) / len(own)) * vdd ** 2 * 1e15,
+        "vst_keep_fc": sum(keep_terms.values()) * 1e15,
+        **{f"vst_keep_{term}_fc": keep_terms[term] * 1e15 for term in KEEP_TERMS},
+        # One rising edge a cycle of a toggling input, on Y and Y_N in turn, and the kept net that the keepers
+        # charge from VST once the other group is written low. Both are charged from a static supply at VST.
+        "vst_estimate_fj": ((load + sum(own) / len(own)) * vdd + sum(keep_terms.values())) * vdd * 1e15,
     }
 
 
-def measured(folder, vdd, currents, voltages):
-    toggle = measure(folder, "toggle", vdd, currents, voltages)
+def measured(folder, vdd, currents, voltages, keeps=None, writes=None):
+    toggle = measure(folder, "toggle", vdd, currents, voltages, keeps, writes)
     idle = measure(folder, "idle", vdd)
-    # The holding inverters leak as much with idle data as with toggling data, and no edge causes it
+    # The holding stage leaks as much with idle data as with toggling data, and no edge causes it
+    keep = toggle.get("keep", {})
     return {
         "pcn_charge_fc": toggle["pcn_charge"] * 1e15,
         "vst_toggle_fj": toggle["vst_energy"] * 1e15,
@@ -929,8 +1112,28 @@ def measured(folder, vdd, currents, voltages):
         **{f"pc_rise_{account}_fc": coulombs * 1e15 for account, (_, coulombs) in toggle["split"].items()},
         "pc_rise_charge_fc": toggle["pc_rise_charge"] * 1e15,
         "pc_kept_fc": toggle["pc_kept"] * 1e15,
+        **{f"vst_keep_{account}_fj": joules * 1e15 for account, (joules, _) in keep.items()},
+        **{f"vst_keep_{account}_fc": coulombs * 1e15 for account, (_, coulombs) in keep.items()},
+        **({"writer_rise_fc": toggle["writer"] * 1e15} if "writer" in toggle else {}),
         "hand_cycles": toggle["cycles"],
     }
+
+
+def ratios(results):
+    """Each simulated figure over its estimate, and the PC and VST figures without the current that flows into the
+    group written low, which no estimate holds."""
+    found = {
+        "pcn_ratio": results["pcn_charge_fc"] / results["pcn_estimate_fc"],
+        "vst_ratio": results["vst_edge_fj"] / results["vst_estimate_fj"],
+        # The estimate is the charge taken while PC ramps, so it stands against the rise quarter
+        "pc_gross_ratio": results["pc_gross_rise_fj"] / results["pc_gross_estimate_fj"],
+        "pc_gross_ratio_without_other": ((results["pc_gross_rise_fj"] - results["pc_rise_other_fj"])
+                                         / results["pc_gross_estimate_fj"]),
+    }
+    if "vst_keep_other_fj" in results:
+        found["vst_ratio_without_other"] = ((results["vst_edge_fj"] - results["vst_keep_other_fj"])
+                                            / results["vst_estimate_fj"])
+    return found
 
 
 def main(argv=None):
@@ -957,20 +1160,17 @@ def main(argv=None):
         kit = Kit(os.environ["SIGNOFF_HEADER"])
         load = args.load_ff * 1e-15
         results = estimates(netlist, kit, vdd, load)
-        # A 0 V source on each channel from PC measures its current and changes nothing else
-        text, sources = pc_path_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), args.cell)
+        # A 0 V source on each channel from PC and on each keeper measures its current and changes nothing else
+        kept = set().union(*(pc_frame(netlist, kit).kept(group) for group in (0, 1)))
+        text, sources, keepers, writers = pc_path_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), args.cell,
+                                                          kept)
         (folder / "cell_paths.spice").write_text(text)
-        currents, voltages = path_vectors(netlist, sources)
+        currents, voltages, keeps, writes = path_vectors(netlist, kit, sources, keepers, writers)
         write_deck(folder, netlist, os.environ["SIGNOFF_HEADER"], folder / "cell_paths.spice", load,
-                   [*currents, *voltages])
+                   [*currents, *voltages, *keeps, *writes])
         simulate(folder, args.ngspice)
-        results.update(measured(folder, vdd, currents, voltages))
-        results["pcn_ratio"] = results["pcn_charge_fc"] / results["pcn_estimate_fc"]
-        results["vst_ratio"] = results["vst_edge_fj"] / results["vst_estimate_fj"]
-        # The estimate is the charge taken while PC ramps, so it stands against the rise quarter
-        results["pc_gross_ratio"] = results["pc_gross_rise_fj"] / results["pc_gross_estimate_fj"]
-        results["pc_gross_ratio_without_other"] = ((results["pc_gross_rise_fj"] - results["pc_rise_other_fj"])
-                                                   / results["pc_gross_estimate_fj"])
+        results.update(measured(folder, vdd, currents, voltages, keeps, writes))
+        results.update(ratios(results))
     except (HandError, energy.MeasureError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1

@@ -17,8 +17,8 @@ set kit_liberty $kit_cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 # FLOORPLAN
 # The core starts a whole number of sites and rows from the die origin, so that the Metal3 tracks (offset 0) fall
 # on the straps of every row. The core is 12 rows high because the platform's TopMetal2 stripes at 13.6 um need
-# more height than eight rows give, and 71 sites wide, which puts the cells at 70.9% of it.
-set core_width_sites 71
+# more height than eight rows give, and 82 sites wide, which puts the cells at 70.7% of it.
+set core_width_sites 82
 set core_rows 12
 set margin_sites 39
 set margin_rows 5

@@ -2,16 +2,16 @@
 
 flqgen is a standard-cell library for IHP SG13G2 in the single-power-clock quasi-adiabatic pass-gate (QAPG) family. It is meant for detector read-out teams who want low-energy hit counters in the pixel periphery. Every QAPG cell is a level-sensitive latch on the power clock PC: an N-type cell is transparent while PC is high, a P-type cell while PC is low, and data flows N to P to N.
 
-Each cell is generated from its description by the Python package `flqgen`, which draws the layout with its own klayout.db PCells and writes the schematic, the LEF abstract and the Verilog model. The cells sit in 3.78 um rows of 0.48 um sites and abut sg13g2_stdcell cells. PC, its complement PC_N and the static supply VST of the holding inverters run as Metal3 straps across every cell. doc/cell_template.md gives the row template.
+Each cell is generated from its description by the Python package `flqgen`, which draws the layout with its own klayout.db PCells and writes the schematic, the LEF abstract and the Verilog model. The cells sit in 3.78 um rows of 0.48 um sites and abut sg13g2_stdcell cells. PC, its complement PC_N and the static supply VST of the holding inverters run as Metal3 straps across every cell. The held nodes are half latches, written by the device on PC and restored by a keeper pair, so no device takes PC_N, which only runs through on its strap until it leaves the library. doc/cell_template.md gives the row template.
 
 ## Cells
 
 | cell | function | width (sites) | area (um2) | nearest kit cells, area (um2) |
 |---|---|---|---|---|
-| flq_bufn_1 | buffer/inverter, N-type: Y = A, Y_N = !A | 16 | 29.03 | sg13g2_buf_1 7.26, sg13g2_inv_1 5.44 |
-| flq_bufp_1 | buffer/inverter, P-type | 18 | 32.66 | sg13g2_buf_1 7.26, sg13g2_inv_1 5.44 |
-| flq_xor2n_1 | Y = A ^ B, Y_N = !(A ^ B), N-type | 20 | 36.29 | sg13g2_xor2_1 14.52 |
-| flq_and2n_1 | Y = A & B, Y_N = !(A & B), N-type | 22 | 39.92 | sg13g2_and2_1 9.07, sg13g2_nand2_1 7.26 |
+| flq_bufn_1 | buffer/inverter, N-type: Y = A, Y_N = !A | 19 | 34.47 | sg13g2_buf_1 7.26, sg13g2_inv_1 5.44 |
+| flq_bufp_1 | buffer/inverter, P-type | 21 | 38.10 | sg13g2_buf_1 7.26, sg13g2_inv_1 5.44 |
+| flq_xor2n_1 | Y = A ^ B, Y_N = !(A ^ B), N-type | 24 | 43.55 | sg13g2_xor2_1 14.52 |
+| flq_and2n_1 | Y = A & B, Y_N = !(A & B), N-type | 26 | 47.17 | sg13g2_and2_1 9.07, sg13g2_nand2_1 7.26 |
 | flq_tap_1 | rails, ties and the three straps, to fill gaps in QAPG rows | 2 | 3.63 | sg13g2_fill_2 3.63 |
 
 A cell's area is the SIZE of its LEF, and a kit cell's area is the SIZE of its MACRO in the kit's sg13g2_stdcell.lef. A QAPG cell is a latch stage as well as a gate, and the kit areas beside it are those of the gate alone. tests/test_readme.py compares the table with both LEFs.

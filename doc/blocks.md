@@ -50,7 +50,7 @@ The third step stops with a message giving both areas when the cells that global
 
 | setting | value | reason |
 |---|---|---|
-| core | 71 sites by 12 rows (34.08 x 45.36 um) | the TopMetal1 and TopMetal2 stripe pairs need 30.9 um of core in each direction (13.6 um offset and 17.3 um of stripes and spacing), and pdngen refused a core of 8 rows and one of 60 sites (PDN-0185). We narrowed the core from 84 sites and kept its 12 rows, so the netlist is unchanged and the width alone sets the utilisation |
+| core | 82 sites by 12 rows (39.36 x 45.36 um) | the TopMetal1 and TopMetal2 stripe pairs need 30.9 um of core in each direction (13.6 um offset and 17.3 um of stripes and spacing), and pdngen refused a core of 8 rows and one of 60 sites (PDN-0185). The half latch widened every QAPG cell by 3 or 4 sites, so the core went from 71 to 82 sites to keep the utilisation near 71%. The 12 rows and the netlist are unchanged, and the width alone sets the utilisation |
 | core origin | 39 sites and 5 rows from the die origin (18.72, 18.90 um) | the Metal3 tracks, at offset 0 from the die origin, fall on the straps of every row |
 | Metal3 tracks | pitch 0.42 um, offset 0 | the technology LEF's pitch, on which the straps and the free tracks between them lie in every row. At the platform's 0.48 um most of those free tracks are off the grid. A probe gave Metal2 spacing errors at the Y and Y_N pins with 0.48 um tracks, but flq_first with its input columns also routed clean on them (112, 90, 64 and 0 violations) |
 | other tracks | the platform's | |
@@ -75,25 +75,25 @@ Every input that lies under a strap carries a Metal2 column to a free Metal3 tra
 
 ## Results
 
-Measured with `make flq_first THREADS=2` and `signoff run signoff/first.toml --only routed`, on the tree of this landing, on an 8-core machine shared with other jobs on 2026-12-20. Three earlier runs of `make flq_first THREADS=2` during this change wrote the same DEF.
+Measured with `make flq_first THREADS=4` and `signoff run signoff/first.toml`, on the tree of the half-latch landing with its cells, on an 8-core machine shared with other jobs. The frame before it (71 sites, the cells with PC_N transmission gates) gave 70.9%, 113 flq_tap_1 and 22 sg13g2_fill_1, and 65, 27, 40 and 0 violations.
 
 | figure | value |
 |---|---|
-| die | 71.52 x 83.16 um |
-| core | 34.08 x 45.36 um, 1545.87 um2 |
-| cells (without filler) | 48, 1095.90 um2 |
-| utilisation | 70.9 % |
-| placement density | 0.71 (1081.38 um2 of movable cells in the 1531.35 um2 that the four taps leave) |
-| filler | 113 flq_tap_1, 22 sg13g2_fill_1 |
+| die | 76.80 x 83.16 um |
+| core | 39.36 x 45.36 um, 1785.37 um2 |
+| cells (without filler) | 48, 1262.82 um2 |
+| utilisation | 70.7 % |
+| placement density | 0.71 (1248.31 um2 of movable cells in the 1770.85 um2 that the four taps leave) |
+| filler | 135 flq_tap_1, 18 sg13g2_fill_1 |
 | QAPG cells in unflipped / flipped rows | 13 / 15 |
 | netlist taps | rows 0, 5, 6 and 11, one in each of row pairs 0, 2, 3 and 5 |
-| detailed-route violations after each iteration | 65, 27, 40, 0 |
+| detailed-route violations after each iteration | 52, 9, 21, 0 |
 | antenna violations (check_antennas) | 0 nets, 0 pins |
 | routed check of signoff/first.toml | PASS: 504 devices match in LVS, no DRC violation |
 
-The utilisation, counted from the cell sizes: 16 x 32.659 + 4 x 29.030 + 4 x 36.288 + 4 x 39.917 + 4 x 3.629 um2 of QAPG cells and 8 x 7.258 + 4 x 5.443 + 4 x 14.515 um2 of kit cells make 1095.90 um2, which is 70.9 % of 34.08 x 45.36 um. tests/test_blocks.py counts the same from the netlist and the LEF sizes.
+The utilisation, counted from the cell sizes: 16 x 38.102 + 4 x 34.474 + 4 x 43.546 + 4 x 47.174 + 4 x 3.629 um2 of QAPG cells and 8 x 7.258 + 4 x 5.443 + 4 x 14.515 um2 of kit cells make 1262.82 um2, which is 70.7 % of 39.36 x 45.36 um. tests/test_blocks.py counts the same from the netlist and the LEF sizes.
 
-The same block with the stripes trimmed (one pdngen pass, as before this change) also routed clean (67, 27, 40 and 0 violations) and also passed the routed check (504 devices, no DRC violation). In its placement every trimmed stripe end lay on a strap of its net or had none within 0.64 um, so it does not show the fault. The trimmed ends that can fail it are still there at 71 sites: the PC stripes start 0.16 um past a site edge and the PC_N stripes end 0.08 um short of one.
+With the frame before the half latch and 71 sites, the same block with the stripes trimmed (one pdngen pass) also routed clean (67, 27, 40 and 0 violations) and also passed the routed check (504 devices, no DRC violation). In its placement every trimmed stripe end lay on a strap of its net or had none within 0.64 um, so it did not show the fault. That run was not repeated at 82 sites.
 
 | step | wall (s), 8 threads | CPU (s), 8 threads | wall (s), 2 threads | CPU (s), 2 threads |
 |---|---|---|---|---|

@@ -31,10 +31,12 @@ flq_tap_1 is two sites wide. A one-site tap would leave strap pieces of 0.096 um
 
 | row | diffusion | contacts | gate length |
 |---|---|---|---|
-| nmos | bottom at y = 0.48 (pSD.j from the substrate tie's pSD) | one column at every source and drain | 0.13 |
-| pmos | top at y = 3.30 (pSD.i inside the pmos pSD) | one column at every source and drain | 0.13 |
+| nmos | bottom at y = 0.48 (pSD.j from the substrate tie's pSD) | one column at every source and drain | 0.13, or the keeper's length |
+| pmos | top at y = 3.30 (pSD.i inside the pmos pSD) | one column at every source and drain | 0.13, or the keeper's length |
 
 A row is as wide as its widest finger. The nmos row is 0.30 um wide, which is also the narrowest device the description accepts (Cnt.a + 2 Cnt.c, a source or drain contact with its enclosure on both sides). The kit's own least diffusion width (Act.a, 0.15 um) holds no contact, so the description refuses anything under 0.30 um. The pmos row is 0.56 um wide, the widest that keeps a gate contact on channel track 6 at Cnt.e (0.14 um) from the pmos diffusion. A wider device is drawn as fingers of the row width (MP1 and MP2 of flq_bufp_1 are two 0.30 um fingers each). A narrower device is centred on the row's contact line, so its contacts meet the same channel terminals (the holding pull-ups MPO1 and MPO2 are 0.30 um in the 0.56 um pmos row). A shared diffusion holds devices of one width only, and the generator refuses an order that would join two widths. Neighbouring devices share a diffusion where the order of the description lets them meet on a common net, and a contact column sits every 0.51 um along a shared diffusion.
+
+The keepers of the half latch are weakened by their length, not their width, because a 0.30 um device is the narrowest that holds a contact. A gate longer than 0.13 um widens its column to Cnt.a + 2 Cnt.f + L (0.68 um for the 0.30 um keepers), and both devices of a column share one poly line, so the generator refuses a column whose two devices differ in length. A length must be a multiple of 10 nm, so that both gate edges stay on the 5 nm grid. Stacks of different lengths that meet on a source or drain share its contact column.
 
 The PC gates of one row are joined by a poly bar just outside the diffusion (above the nmos row in an N-type cell, below the pmos row in a P-type cell), and a riser device carries the bar into the channel. Adding a cell below says which gates the bar joins.
 
@@ -74,13 +76,13 @@ A pad input takes its column at its own contact column. A trunk input takes it w
 |---|---|---|---|---|---|
 | flq_bufn_1 | A | VST | 4.89 | 0.53 to 1.36 | 3 |
 | flq_bufn_1 | A_N | VST | 2.34 | 0.53 to 1.36 | 3 |
-| flq_xor2n_1 | A | VST | 8.46 | 0.53 to 1.36 | 3 |
-| flq_xor2n_1 | A_N | VST | 7.44 | 0.53 to 1.36 | 3 |
-| flq_xor2n_1 | B_N | PC_N (trunk on track 6) | 8.205 | 2.42 to 3.04 | 7 |
-| flq_and2n_1 | A | VST | 7.44 | 0.53 to 1.36 | 3 |
-| flq_and2n_1 | A_N | VST | 8.97 | 0.53 to 1.36 | 3 |
+| flq_xor2n_1 | A | VST | 10.33 | 0.53 to 1.36 | 3 |
+| flq_xor2n_1 | A_N | VST | 9.31 | 0.53 to 1.36 | 3 |
+| flq_xor2n_1 | B_N | PC_N (trunk on track 6) | 10.075 | 2.42 to 3.04 | 7 |
+| flq_and2n_1 | A | VST | 9.31 | 0.53 to 1.36 | 3 |
+| flq_and2n_1 | A_N | VST | 10.84 | 0.53 to 1.36 | 3 |
 
-The other inputs need no column. The pads of A and A_N of flq_bufp_1 lie in the pmos row under track 7, where a stacked Via1 and Via2 lands on the Metal1. B of flq_xor2n_1 and flq_and2n_1 has its trunk on track 5. B_N of flq_and2n_1 has its trunk under PC_N, but the Metal2 branch from the source of MN6 (x = 9.99) already belongs to the pin and crosses tracks 3 and 5 with room for a Via2, so it serves as its column. tests/test_input_columns.py checks every input of every cell for a landing on the generated layout.
+The other inputs need no column. The pads of A and A_N of flq_bufp_1 lie in the pmos row under track 7, where a stacked Via1 and Via2 lands on the Metal1. B of flq_xor2n_1 and flq_and2n_1 has its trunk on track 5. B_N of flq_and2n_1 has its trunk under PC_N, but the Metal2 branch from the source of MN6 (x = 11.86) already belongs to the pin and crosses tracks 3 and 5 with room for a Via2, so it serves as its column. tests/test_input_columns.py checks every input of every cell for a landing on the generated layout.
 
 ## Antenna areas
 
@@ -107,4 +109,4 @@ The riser is one PC gate of the bar row (nmos in an N-type cell, pmos in a P-typ
 
 An input gets a Metal1 trunk in the channel when it is a gate only (B and B_N of flq_xor2n_1), or when it reaches more than one source or drain, and the trunk is its pin. Neighbouring devices of a shared diffusion meet on one source or drain, which counts once. An input at exactly one source or drain has no trunk, and its pin is that terminal's pad, stretched towards the channel. A net with no gate at exactly two sources or drains, one above the other in one column, is joined by a Metal2 column instead (Y and Y_N).
 
-The column orders of flq_xor2n_1 and flq_and2n_1 were found by a simulated-annealing search over column orders, which swaps, moves and reverses columns, inserts and removes empty ones, and keeps the narrowest order that the in-cell router completes. The search script is not part of the project, because its only product is the column order that the description records. flq_xor2n_1 routes in 20 sites with its four tree devices in one diffusion (tree, A_N, tree_n, A, tree) beside MN2. The AND tree has no such ring, and no order under 22 sites was found.
+The column orders of flq_xor2n_1 and flq_and2n_1 were found by a simulated-annealing search over column orders, which swaps, moves and reverses columns, inserts and removes empty ones, and keeps the narrowest order that the in-cell router completes. The search script is not part of the project, because its only product is the column order that the description records. flq_xor2n_1 routed in 20 sites with its four tree devices in one diffusion (tree, A_N, tree_n, A, tree) beside MN2. The AND tree has no such ring, and no order under 22 sites was found. The half latch put its two pmos keepers, which share their VST contact, in a diffusion of their own at the left end of both cells, which made them 24 and 26 sites wide. The search was not run again.
