@@ -6,7 +6,7 @@ KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOCK_DIR ?= ../shared/lock
 SHELL := /bin/bash
 
-.PHONY: all cells extract flq_first signoff first second blocks test views lock clean
+.PHONY: all cells extract flq_first signoff first second blocks test views lock clean study-chain study-retention study-keeper-write
 
 all: signoff
 
@@ -81,6 +81,41 @@ endef
 
 test:
 	$(PYTHON) -m pytest -q -rx tests
+
+# STUDIES
+# Run by hand only: neither all nor CI depends on them. STUDY_CORES caps the ngspice runs side by side.
+STUDY_CORES ?= 3
+CHAIN_CORNER ?= fast_1p32V_m40C
+CHAIN_SAMPLES ?= 50
+KEEPER_CORNERS ?= fast_1p32V_m40C slow_1p08V_125C sf_1p32V_m40C sf_1p08V_125C fs_1p32V_m40C fs_1p08V_125C
+KEEPER_SAMPLES ?= 50
+KEEPER_OUT ?= build/signoff/keeper_write
+
+study-chain: cells
+	@status=0; \
+	$(SIGNOFF) sim signoff/studies/chain_ff.toml chain_ff --corner $(CHAIN_CORNER) --samples $(CHAIN_SAMPLES) \
+	    -j $(STUDY_CORES) --out build/signoff/chain_ff.$(CHAIN_CORNER) || status=$$?; \
+	$(PYTHON) benches/mismatch/failing_samples.py build/signoff/chain_ff.$(CHAIN_CORNER) --samples $(CHAIN_SAMPLES) \
+	    --extra worst_stage,worst_bit,out_high_min_pct,out_low_max_pct && exit $$status
+
+# One signoff run a corner, so that times.txt holds each corner's core-seconds.
+study-keeper-write: cells
+	@mkdir -p $(KEEPER_OUT); \
+	rm -f $(KEEPER_OUT)/times.txt; \
+	status=0; \
+	for corner in $(KEEPER_CORNERS); do \
+	    /usr/bin/time -a -o $(KEEPER_OUT)/times.txt -f "$$corner %e s wall, %U s user, %S s system" \
+	    $(SIGNOFF) sim signoff/studies/keeper_write.toml keeper_write --corner $$corner --samples $(KEEPER_SAMPLES) \
+	        -j $(STUDY_CORES) --out $(KEEPER_OUT)/$$corner || status=$$?; \
+	done; \
+	cat $(KEEPER_OUT)/times.txt; \
+	$(PYTHON) benches/holding/write_samples.py $(foreach corner,$(KEEPER_CORNERS),$(KEEPER_OUT)/$(corner)) \
+	    --samples $(KEEPER_SAMPLES) && exit $$status
+
+# The retention grid runs signoff sim at every corner, with PC stopped low and high for 10 us to 10 ms, and prints
+# one table.
+study-retention: cells
+	$(PYTHON) benches/retention/grid.py . --jobs $(STUDY_CORES)
 
 # Copy the views just built over the committed ones, to commit them after a change of the generator.
 views: cells

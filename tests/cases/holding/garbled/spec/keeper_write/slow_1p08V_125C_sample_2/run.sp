@@ -1,0 +1,4 @@
+* run at slow
+.option seed=2 
+.temp -40
+.param vdd=1.32

@@ -1,0 +1,4 @@
+* run at fast
+.option seed=1 
+.temp -40
+.param vdd=1.32

@@ -1,0 +1,4 @@
+* run at fs
+.option seed=1 
+.temp -40
+.param vdd=1.32

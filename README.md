@@ -30,7 +30,8 @@ flq_first places every first-release cell several times among sg13g2_stdcell cel
 | doc/blocks.md | the routed block flq_first, the OpenROAD flow and its settings |
 | doc/design_review.rst | the project's review table, with what covers each finding |
 | doc/studies/prelayout_sizing.md | pre-layout sizing of the buffers and the two-input gates, and the race at the longest PC edge |
-| doc/studies/stage_energy.md | energy of one stage by source and quarter against the kit latch stage, the holding-stage candidates, and the held-node levels |
+| doc/studies/stage_energy.md | energy of one stage by source and quarter against the kit latch stage, the holding-stage candidates and the keeper sweep, and the held-node levels |
+| doc/studies/retention.md | how long a ring of two N-P pairs keeps its state with PC stopped low or high, and its VST current meanwhile |
 
 ## Views
 
@@ -53,6 +54,9 @@ Both netlists give the ports in the kit's order: outputs, data inputs, PC, PC_N,
 | `make test` | runs the unit tests (pytest) |
 | `make views` | copies the views just built over the committed ones in cdl/, spice/, lef/ and verilog/ |
 | `make lock` | copies the locked limits files into signoff/ |
+| `make study-chain` | runs the P-N buffer chain of signoff/studies/chain_ff.toml in 50 mismatch samples at fast_1p32V_m40C (`CHAIN_CORNER`, `CHAIN_SAMPLES` and `STUDY_CORES` change the corner, the count and the runs side by side) and lists the failing seeds; neither `make` nor CI runs it |
+| `make study-keeper-write` | runs the keeper write bench of signoff/studies/keeper_write.toml in 50 mismatch samples at ff, ss and the skewed corners sf and fs at both ends of supply, and lists each cell's yield and failing seeds; neither `make` nor CI runs it |
+| `make study-retention` | runs the retention study of signoff/studies/retention.toml at every corner and prints its table; neither `make` nor CI runs it |
 
 `make` starts a configuration only after the one before ended in SIGNOFF PASS or SIGNOFF OPEN, and stops on any other verdict.
 
