@@ -118,7 +118,7 @@ Rule C2 also changes the input stage of flq_counter8 in the Blocks section of th
 Review of the changes after the first cells
 -------------------------------------------
 
-After the first cells were extracted and measured, the plan changed its held nodes, pins and antenna areas, the pdngen set-up of the special nets, the stage energy bench and the order of phases. One reviewer worked cases through these changes by reading, by arithmetic on the kit's Liberty and by short ngspice and OpenROAD probes. The eight findings are below. The stage energy benches, the hold rows, the routed block flq_first and the antenna areas are in place now. No restoring device was adopted.
+After the first cells were extracted and measured, the plan changed its held nodes, pins and antenna areas, the pdngen set-up of the special nets, the stage energy bench and the order of phases. One reviewer worked cases through these changes by reading, by arithmetic on the kit's Liberty and by short ngspice and OpenROAD probes. The eight findings are below. The stage energy benches, the hold rows, the routed block flq_first and the antenna areas are in place now. The half latch in both gate types, with its keepers, was adopted later on the counter mix.
 
 .. list-table::
    :header-rows: 1
@@ -132,13 +132,13 @@ After the first cells were extracted and measured, the plan changed its held nod
    * - R1
      - Keepers on the held nodes were to be sized at ss, but the keeper-to-writer current ratio is worst at ff (a 0.15/0.5 um pmos keeper against a 0.3/0.13 um nmos writer gives 0.121 at ss and 0.155 at ff, and an nmos keeper against a pmos writer 0.72 and 0.94), so a keeper sized at ss may not be overwritten at ff.
      - Restoring devices, where used, are sized for the write ratio at ff and the write time at ss, with mismatch.
-     - Nothing. No restoring device was adopted (doc/studies/stage_energy.md), so none was sized. The half latch that the study measured and did not adopt had its write margin untested.
-     - The hold rows and the stage study's write margins in phase 4 of the architecture (``first:spec:hold_bufn`` and ``first:spec:hold_bufp``), and the chain row at every corner in phase 6 (``first:spec:chain``).
+     - The keepers of the half latch were swept by length, and the adopted ones (0.30/0.30 um pmos, 0.30/0.13 um nmos) were written in every one of 50 mismatch samples at ff, ss, sf and fs, each skewed corner at 1.32 V and -40 C and at 1.08 V and 125 C (benches/holding/keeper_write.sp, signoff/studies/keeper_write.toml). The write slows as the keeper lengthens, and the first failing sample came at 1.5 um (pmos) and 1.85 um (nmos). The study is run by hand, not by CI.
+     - The chain row at every corner in phase 6 (``first:spec:chain``).
    * - R2
      - The keeper was aimed at a minor share. Of 17.1 fJ a stage a cycle from VST with toggling data, only about 2.5 to 3.6 fJ comes from the droop, which also happens with constant data, and a keeper that fights the transmission gate for two thirds of each closing edge costs about 2 fJ an output a cycle.
      - The frame is not changed before the stage bench splits the PC, PC_N and VST charge by quarter, data and frequency. A change is adopted only where it lowers the stage energy at 50 and 100 MHz without breaking the race at ff.
      - stage_trap, stage_sine and stage_kit run at every corner and split every source by quarter, with toggling and constant data at 50 and 100 MHz. The holding pull-ups went to 0.30 um only after all 24 stage figures fell and the pre-layout race at ff with 5 ns edges still passed. The half latch, which raised the toggling energy at typ and slow, was not adopted. The locked goals stage_energy_ratio_trap, stage_idle_ratio_trap, stage_energy_ratio_sine and stage_count_mix_ratio_trap bound the ratios against the kit stage at 1.0 over the locked stage rows.
-     - The race at ff on the extracted cells waits in ``first:spec:chain`` (phase 6).
+     - The race at ff on the extracted cells waits in ``first:spec:chain`` (phase 6). The half latch raised the toggling energy and was adopted on the counter mix of a later review (S2, S3).
    * - R3
      - The stage idle ratio compared QAPG with an ungated kit latch stage, whose 22.6 fJ a cycle is nearly all clock. A whole counter then idles at about 220 fJ a cycle against about 130 fJ for the gated kit counter, while the ratio read 0.46.
      - The kit stage's constant-data case is clock-gated by sg13g2_lgcp_1 with the gate's energy counted. The ungated figure is printed but never used for a ratio.
@@ -158,7 +158,7 @@ After the first cells were extracted and measured, the plan changed its held nod
      - The hold rows named no PC waveform. With a sinusoid the window from the end of the closing edge to the start of the opening edge has no length, so the row is met trivially.
      - The hold rows use a trapezoidal PC.
      - hold_bufn and hold_bufp run hold.sp with a trapezoidal PC at 50 and 100 MHz and every corner, over the low and high quarters.
-     - The rows miss (58.6 and 58.5% of VST at fast) and stand in ``first:spec:hold_bufn`` and ``first:spec:hold_bufp`` with their figures.
+     - Nothing. With the half latch both rows pass at every corner (99.43% of VST or better).
    * - R7
      - The load of the stage chain and of the kit chain was not stated, so a reader could divide the energy of five stages by four.
      - The load stage has sources of its own and is left out of the sums, and the kit chain is loaded the same way.
@@ -173,7 +173,7 @@ After the first cells were extracted and measured, the plan changed its held nod
 Review of the changes after the stage energy study
 --------------------------------------------------
 
-The stage energy study, a routed block outside the project, a mismatch probe of signoff's own sample runs and kit counters measured beside them changed the plan in four places: a half latch in both gate types chosen on the counter mix and then PC_N removed, the stage and counter figures as locked stretch rows with goals over them, Metal3 stripes across the whole core, and the mismatch bench and budget. One reviewer read the requirements, the plan, the locked limits and the issues about to be filed, and worked cases against them. The six findings are below. Of these, only the wording of the locked rows is in place now. The half latch, the retention runs, the mismatch benches and the counters come in later phases.
+The stage energy study, a routed block outside the project, a mismatch probe of signoff's own sample runs and kit counters measured beside them changed the plan in four places: a half latch in both gate types chosen on the counter mix and then PC_N removed, the stage and counter figures as locked stretch rows with goals over them, Metal3 stripes across the whole core, and the mismatch bench and budget. One reviewer read the requirements, the plan, the locked limits and the issues about to be filed, and worked cases against them. The six findings are below. The wording of the locked rows, the half latch in both gate types with its keeper sweep, keeper write runs and chain at ff, and the retention runs are in place now. The mismatch benches, the removal of PC_N and the counters come in later phases.
 
 .. list-table::
    :header-rows: 1
@@ -192,13 +192,13 @@ The stage energy study, a routed block outside the project, a mismatch probe of 
    * - S2
      - At ff with 5 ns edges a chain passed 42 of 50 mismatch samples. The half latch keeps the writer on PC and the isolation devices that let a racing bit in, so Liberty and the datasheets would claim 5 ns edges with an unknown yield at ff.
      - The half latch is adopted only if the chain at ff does no worse under mismatch. The 200-sample study at ff sets the longest specified edge if it misses 95%.
-     - Nothing. The half latch is not drawn in both gate types yet.
-     - The holding-stage choice in phase 4 (``flqgen:study:holding_stage``), and the mismatch study at ff in phase 6 (``flqgen:study:mismatch_fast``).
+     - The half latch was adopted after benches/mismatch/chain_ff.sp, the buffer chain at ff with 5 ns edges and PC_N 0.3 ns late, passed 50 of 50 samples with it against 37 of 50 with the frame as landed (signoff/studies/chain_ff.toml, run by hand).
+     - The mismatch study at ff with 200 samples in phase 6 (``flqgen:study:mismatch_fast``).
    * - S3
      - The keeper sweep at 0.30 um never reached the 0.15/0.6 um strength that was measured, and one length had to serve both types, while an nmos keeper against a pmos writer is about six times harder to write (current ratio 0.72 at ss and 0.94 at ff) and is worst at fs.
      - The two keeper types are sized apart, the P-type sweep reaches 1.2 um or a series pair, and the write check runs at ff, ss and the skewed corner that favours each keeper (sf, fs).
-     - Nothing. No keeper is drawn yet.
-     - The holding-stage choice in phase 4, with its keeper write runs of 50 samples at three corners (``flqgen:study:holding_stage``), and the hold rows (``first:spec:hold_bufn`` and ``first:spec:hold_bufp``).
+     - The generator draws gates of any length that is a multiple of 10 nm. The N-type keepers were swept over 0.13, 0.20, 0.30, 0.45, 0.60 and 1.0 um and the P-type keepers over 0.13, 0.30, 0.60, 1.0 and 1.2 um on the stage benches at every corner, and the keeper write ran in 50 samples at ff, ss, sf and fs. A series pair was not needed, because the shortest keepers wrote in every sample.
+     - Nothing.
    * - S4
      - A mismatch bench that prints only ok = 0 or 1 has every sample of a good cell alike, and signoff refuses such a row because nothing shows that mismatch acts, so signoff/first.toml would fail on a perfect cell.
      - Every mismatch bench prints an analog figure beside ok, and the list of failing samples carries it.
@@ -212,5 +212,5 @@ The stage energy study, a routed block outside the project, a mismatch probe of 
    * - S6
      - Found by a probe after the review: the PC gate of the counter assumed that the half latch holds a stopped counter on leakage, but its second held node floats while the writer is off, and a ring stopped with PC low lost its state after 10 to 30 us at ss and 100 to 300 us at typ and ff (0.30/0.13 um keepers, and 1.0 um keepers no better).
      - The holding-stage choice measures retention from 10 us to 10 ms at every corner, with a keeper on both held nodes of the N-type gate as a candidate, and prefers the frame that keeps its state for 10 ms.
-     - Nothing measures retention yet. pc_stopped gives the VST current of a stopped stage, not whether it keeps its state.
-     - The retention runs of the holding-stage choice in phase 4 (``flqgen:study:retention``), and the rows of the counter's PC gate in phase 8 (``flqgen:block:flq_counter8``).
+     - benches/retention/ring.sp and signoff/studies/retention.toml measure a stopped ring from 10 us to 10 ms at every corner, with PC low and high. The adopted half latch keeps its state for 300 us at typ and fast and 30 us at slow with PC low. An N-type full latch with 1.0 um keepers on both held nodes kept it for 10 ms at every corner, but its two-input gates failed the keeper write, so it was not adopted.
+     - A holding stage that keeps the count for 10 ms and meets the adoption rule (``flqgen:study:retention``), and the rows of the counter's PC gate in phase 8 (``flqgen:block:flq_counter8``).
