@@ -118,6 +118,7 @@ def test_race_with_a_deck_missing_or_a_figure_missing_fails():
 @pytest.mark.parametrize("listing, yields", [
     ("bench chain_ff, fast_1p32V_m40C: yield 50 of 50 (1.000)\n", (50, 50)),
     ("bench chain_ff, fast_1p32V_m40C: yield 37 of 50 (0.740)\n  seed  ok\n", (37, 50)),
+    ("bench chain_ff, fast_1p32V_m40C_cwire_2f: yield 42 of 50 (0.840)\n", (42, 50)),
 ])
 def test_chain_yield(listing, yields):
     assert sweep.chain_yield(listing) == yields
@@ -127,6 +128,7 @@ def test_chain_yield(listing, yields):
     "bench chain_ff, fast_1p32V_m40C: yield 49 of 49 (1.000)\n",
     "bench chain_ff, fast_1p32V_m40C: yield 51 of 50 (1.020)\n",
     "bench chain_ff, typ_1p20V_25C: yield 50 of 50 (1.000)\n",
+    "bench chain_ff, fast_1p32V_m40C_cwire: yield 50 of 50 (1.000)\n",
     "",
 ])
 def test_chain_yield_of_another_run_or_garbled_fails(listing):

@@ -280,7 +280,7 @@ def write(point):
 
 def chain_yield(listing):
     """Passed and run samples from the first line of failing_samples.py, which must hold all of them."""
-    found = re.match(r"^bench chain_ff, fast_1p32V_m40C: yield (\d+) of (\d+) ", listing)
+    found = re.match(r"^bench chain_ff, fast_1p32V_m40C(?:_cwire_\w+)?: yield (\d+) of (\d+) ", listing)
     if not found:
         raise SweepError(f"no yield line in {listing.splitlines()[:1]}")
     passed, samples = int(found[1]), int(found[2])

@@ -389,7 +389,7 @@ We adopted 0.30/0.30 um pmos keepers in the N-type gates and 0.30/0.13 um nmos k
 | chain at ff under 50 mismatch samples | 37 of 50 | 50 of 50 |
 | keeper write, 50 samples at ff, ss, sf and fs | no keeper | every keeper written in every sample |
 
-The race is the pre-layout decks chain_5ns, xor2n_5ns and and2n_5ns of benches/prelayout at ff (`keeper_sweep.py race`), on the schematics of each point. The chain runs benches/mismatch/chain_ff.sp of signoff/studies/chain_ff.toml on the extracted cells, flq_bufp_1, flq_bufn_1, flq_bufp_1 and flq_bufn_1 with 5 ns edges and PC_N 0.3 ns late, in 50 samples at fast_1p32V_m40C (`keeper_sweep.py chain`). With the frame as landed it failed seeds 1, 6, 9, 19, 25, 29, 30, 31, 33, 38, 43, 48 and 49, every one with every word right but an output short of its 90% or 10% level (worst 69.92% of VST, seed 31, the second flq_bufn_1). An earlier probe outside the project passed 42 of 50 with a chain of that kind. With 2 fF on every output, as the pre-layout chains have, our bench also passes 42 of 50, so we take the probe to have loaded its outputs. The half latch passes all 50 samples without that load, and it was not run with it.
+The race is the pre-layout decks chain_5ns, xor2n_5ns and and2n_5ns of benches/prelayout at ff (`keeper_sweep.py race`), on the schematics of each point. The chain runs benches/mismatch/chain_ff.sp of signoff/studies/chain_ff.toml on the extracted cells, flq_bufp_1, flq_bufn_1, flq_bufp_1 and flq_bufn_1 with 5 ns edges and PC_N 0.3 ns late, in 50 samples at fast_1p32V_m40C (`keeper_sweep.py chain`). With the frame as landed it failed seeds 1, 6, 9, 19, 25, 29, 30, 31, 33, 38, 43, 48 and 49, every one with every word right but an output short of its 90% or 10% level (worst 69.92% of VST, seed 31, the second flq_bufn_1). An earlier probe outside the project passed 42 of 50 with a chain of that kind. With 2 fF on every output, as the pre-layout chains have, our bench also passes 42 of 50 (failing seeds 9, 19, 29, 31, 33, 38, 48 and 49), so we take the probe to have loaded its outputs. The half latch passes all 50 samples with and without that load (`keeper_sweep.py chain n300_p130 --load 2f`).
 
 #### Keeper write under mismatch
 
@@ -470,4 +470,3 @@ With the second calculations in place, `signoff sim signoff/first.toml BENCH --c
 - The keeper sweep ran one length a type at a time around a fixed partner (P-type 600 nm while the N-type length moved, N-type 300 nm while the P-type length moved) and the corner points n130_p130 and n300_p130, not every pair.
 - The keeper write ran in 50 samples for the adopted keepers, for 0.13 um keepers in both types, for the longer keepers named above at the corners that favour them, and for the full latch at four corners. The full latch was not run at fs, because it had failed at three other corners by then.
 - A full latch whose nmos keepers are weaker than its pmos keepers (a poly line of their own) was not drawn.
-- The chain under mismatch ran with unloaded outputs on the half latch. Only the frame as landed ran with 2 fF on every output.
