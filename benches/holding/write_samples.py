@@ -8,33 +8,14 @@ import statistics
 import sys
 from pathlib import Path
 
-SAMPLE = re.compile(r"(?P<condition>.+)_sample_(?P<seed>\d+)")
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-SEED = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\d+)")
-ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)")
-CELL_OK = re.compile(r"ok_(\w+)")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "mismatch"))
+from failing_samples import (FIGURE, NUMBER, SAMPLE, Unreadable, analysis_seconds, bench_folder,  # noqa: E402
+                             sample_log, spice_error)
 
-# ngspice lines after which signoff voids the run
-SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|"
-                         r"interrupted due to error|Timestep too small|no such command|^Undefined parameter", re.M)
+CELL_OK = re.compile(r"ok_(\w+)")
 
 # ANALOG FIGURES: name before the cell, and whether the least or the greatest value is the worst
 ANALOG = [("worst_write_pct", min), ("worst_hold_pct", min), ("slowest_write_ns", max)]
-
-
-class Unreadable(Exception):
-    """A sample folder whose log can't be taken as a pass or a failure."""
-
-
-def bench_folder(run, bench):
-    """The folder that holds the sample folders of one bench, from a signoff output folder or the folder itself."""
-    run = Path(run)
-    places = [run / "spec" / bench, run / bench, run]
-    for place in places:
-        if place.is_dir() and any(SAMPLE.fullmatch(path.name) for path in place.iterdir() if path.is_dir()):
-            return place
-    raise Unreadable(f"no sample folder (CORNER_sample_SEED) under {run}")
 
 
 def figures(text):
@@ -55,19 +36,9 @@ def figures(text):
 
 def read_sample(folder):
     """(seed, error, {figure: value}, analysis seconds) of one sample; error is the ngspice line that voids it."""
-    seed = int(SAMPLE.fullmatch(folder.name)["seed"])
-    deck = folder / "run.sp"
-    if deck.exists() and (given := SEED.search(deck.read_text(errors="replace"))) and int(given[1]) != seed:
-        raise Unreadable(f"{folder} is named after seed {seed}, but its deck sets seed {given[1]}")
-    log = folder / "run.log"
-    if not log.exists():
-        raise Unreadable(f"{folder} has no run.log")
-    text = log.read_text(errors="replace")
-    if "\x00" in text or "\ufffd" in text:
-        raise Unreadable(f"{log} is not text")
-    if error := SPICE_ERROR.search(text):
-        end = text.find("\n", error.start())
-        return seed, text[text.rfind("\n", 0, error.start()) + 1:end if end >= 0 else None].strip(), {}, None
+    seed, log, text = sample_log(folder)
+    if error := spice_error(text):
+        return seed, error, {}, None
     values = {}
     for name, found in figures(text).items():
         if len(set(found)) > 1:
@@ -76,8 +47,7 @@ def read_sample(folder):
     for name, value in values.items():
         if (name == "ok" or CELL_OK.fullmatch(name)) and value not in (0.0, 1.0):
             raise Unreadable(f"{log} prints {name} = {value:g}, which is neither 0 nor 1")
-    seconds = ANALYSIS.search(text)
-    return seed, None, values, float(seconds[1]) if seconds else None
+    return seed, None, values, analysis_seconds(text)
 
 
 def cells_of(found):

@@ -52,8 +52,8 @@ def figures(text, judged):
     return found
 
 
-def read_sample(folder, analog, extra=()):
-    """(seed, ok, analog figure, other figures, analysis seconds) of one sample. ok is None where it printed none."""
+def sample_log(folder):
+    """(seed, log path, log text) of one sample folder, whose deck must set the seed its name gives."""
     seed = int(SAMPLE.fullmatch(folder.name)["seed"])
     deck = folder / "run.sp"
     if deck.exists() and (given := SEED.search(deck.read_text(errors="replace"))) and int(given[1]) != seed:
@@ -64,7 +64,23 @@ def read_sample(folder, analog, extra=()):
     text = log.read_text(errors="replace")
     if "\x00" in text or "\ufffd" in text:
         raise Unreadable(f"{log} is not text")
-    if error := next((line.strip() for line in text.split("\n") if SPICE_ERROR.search(line)), None):
+    return seed, log, text
+
+
+def spice_error(text):
+    """The first ngspice line of a log after which signoff voids the run, or None."""
+    return next((line.strip() for line in text.split("\n") if SPICE_ERROR.search(line)), None)
+
+
+def analysis_seconds(text):
+    seconds = ANALYSIS.search(text)
+    return float(seconds[1]) if seconds else None
+
+
+def read_sample(folder, analog, extra=()):
+    """(seed, ok, analog figure, other figures, analysis seconds) of one sample. ok is None where it printed none."""
+    seed, log, text = sample_log(folder)
+    if error := spice_error(text):
         return seed, None, None, {"error": error[:200]}, None
     values = figures(text, {"ok", analog, *extra})
     for name in ("ok", analog):
@@ -73,9 +89,8 @@ def read_sample(folder, analog, extra=()):
     ok = values.get("ok", [None])[0]
     if ok not in (None, 0.0, 1.0):
         raise Unreadable(f"{log} prints ok = {ok:g}, which is neither 0 nor 1")
-    seconds = ANALYSIS.search(text)
     return seed, ok, values.get(analog, [None])[0], {name: found[0] for name, found in values.items()}, \
-        float(seconds[1]) if seconds else None
+        analysis_seconds(text)
 
 
 def report(place, analog, extra, samples=None):

@@ -20,7 +20,8 @@ DRAWN = "drc,abutment,lvs,lef"
 RACE_DECKS = "chain_5ns,xor2n_5ns,and2n_5ns"
 CHAIN_FILES = ("benches/mismatch/chain_ff.sp", "signoff/studies/chain_ff.toml", "benches/mismatch/failing_samples.py")
 CHAIN_SAMPLES = 50
-WRITE_FILES = ("benches/holding/keeper_write.sp", "benches/holding/write_samples.py", "signoff/studies/keeper_write.toml")
+WRITE_FILES = ("benches/holding/keeper_write.sp", "benches/holding/write_samples.py", "benches/mismatch/failing_samples.py",
+               "signoff/studies/keeper_write.toml")
 WRITE_CORNERS = ("fast_1p32V_m40C", "slow_1p08V_125C", "sf_1p32V_m40C", "sf_1p08V_125C", "fs_1p32V_m40C", "fs_1p08V_125C")
 RETENTION_FILES = ("benches/retention/ring.sp", "benches/retention/grid.py", "signoff/studies/retention.toml")
 MAX_JOBS = 8
