@@ -462,6 +462,8 @@ The stage rows and these four goals are part of the locked limits. A goal reads 
 
 With the second calculations in place, `signoff sim signoff/first.toml BENCH --corner CORNER` at commit f5a8969, one corner at a time on an otherwise idle 8-core machine, took these core-seconds (user and system time) over the three corners: stage_trap 78, stage_sine 75, stage_kit 210, hold_bufn 57, hold_bufp 58, pc_stopped 12 and stage_hand 14, 504 in all. Before the second calculations the same benches took about 85, 85, 260, 125 for both hold benches, 15 and under 5, from the first sign-off on 8 cores. The second calculations themselves cost little: the Liberty comparison adds under a second to each corner of stage_kit, most of it spent reading the 1.7 MB library, the stopped-clock transient about 0.7 core-seconds a corner, and neither the PC current nor the split by path moved stage_hand beyond the noise of a shared machine (15.5 core-seconds before, 14.1 to 16.3 after).
 
+The holding-stage studies run by hand and not in CI. On a machine shared with other jobs (load 11 to 21 on 8 cores), the chain under mismatch took 460 core-seconds for 50 samples at ff on the frame as landed (`make study-chain`, about 9 core-seconds a sample), the keeper write 2,947 core-seconds for 50 samples at each of six corners with 0.13 um keepers (`make study-keeper-write`, 6 to 11 core-seconds a sample), and a retention grid of 42 runs 541 core-seconds on the adopted half latch. The race decks took 171 to 211 s each on the adopted schematics (wall time of one ngspice run each, three at once).
+
 ## Not done
 
 - The figures of holding_candidates.py keep the wiring of the unchanged layout, so they rank candidates and decide nothing alone.
