@@ -167,3 +167,67 @@ def test_sweep_fails_only_on_a_run_without_figures(monkeypatch, tmp_path, printe
     monkeypatch.setattr(sys, "argv", ["sizing_sweep.py", "--deck", "and2n", "--cells", "flq_and2n_1", "--groups", "MN",
                                       "--scales", "2", "--work", str(tmp_path)])
     assert sizing_sweep.main() == code
+
+
+# KEEPERS AND LACKING GROUPS
+
+OLD_FRAME = ROOT / "tests" / "cases" / "prelayout" / "old_frame"
+ONE_KEEPER = ROOT / "tests" / "cases" / "prelayout" / "one_keeper"
+
+
+@pytest.mark.parametrize("cell, length", [("flq_bufn_1", "0.3u"), ("flq_bufp_1", "0.13u")])
+def test_sweep_widens_the_keepers_and_keeps_their_length(cell, length):
+    cases = dict(sizing_sweep.cases([cell], ["MK"], ["min", "2"]))
+    assert list(cases) == ["nominal", f"{cell}:MK=0.6u/2"]
+    text, _ = run_prelayout.cell_netlist(cell, cases[f"{cell}:MK=0.6u/2"])
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert lines["XK1"].endswith(f"w=0.6u l={length} ng=2 m=1")
+    assert lines["XK2"].endswith(f"w=0.6u l={length} ng=2 m=1")
+
+
+def test_sweep_of_every_group_covers_the_buffer_frame():
+    labels = [label for label, _ in sizing_sweep.cases(["flq_bufn_1", "flq_bufp_1"], [], ["min", "2"])]
+    assert len(labels) == 20
+    assert "flq_bufn_1:MK=0.6u/2" in labels and "flq_bufp_1:MK=0.6u/2" in labels
+    assert not any("MTB" in label for label in labels)
+
+
+def test_sweep_refuses_the_old_transmission_gate_group():
+    with pytest.raises(SystemExit, match="no device group MTB"):
+        list(sizing_sweep.cases(["flq_bufn_1"], ["MTB"], ["2"]))
+
+
+@pytest.mark.parametrize("folder, groups, missing", [
+    (OLD_FRAME, ["MK"], "MK1, MK2 of the device group MK"),
+    (OLD_FRAME, [], "MK1, MK2 of the device group MK"),
+    (OLD_FRAME, ["MT+MK"], "MK1, MK2 of the device group MT\\+MK"),
+    (ONE_KEEPER, ["MK"], "MK2 of the device group MK"),
+    (ONE_KEEPER, ["MK+MT"], "MK2 of the device group MK\\+MT"),
+])
+def test_sweep_refuses_a_group_the_cell_lacks(monkeypatch, folder, groups, missing):
+    monkeypatch.setattr(run_prelayout, "REPO", folder)
+    with pytest.raises(SystemExit, match=f"flq_bufn_1 lacks {missing}$"):
+        list(sizing_sweep.cases(["flq_bufn_1"], groups, ["2"]))
+
+
+def test_sweep_of_the_old_frame_still_takes_a_group_it_holds(monkeypatch):
+    monkeypatch.setattr(run_prelayout, "REPO", OLD_FRAME)
+    assert list(dict(sizing_sweep.cases(["flq_bufn_1"], ["MT"], ["2"]))) == ["nominal", "flq_bufn_1:MT=0.6u/2"]
+
+
+@pytest.mark.parametrize("groups", ["MK+", "+MK", "MK,", "mk"])
+def test_sweep_garbled_group_fails(groups):
+    with pytest.raises(SystemExit, match="no device group"):
+        list(sizing_sweep.cases(["flq_bufn_1"], groups.split(","), ["2"]))
+
+
+def test_sweep_stops_before_any_run_on_a_lacking_group(monkeypatch, tmp_path):
+    def run_all(jobs, count):
+        raise AssertionError("ngspice started")
+
+    monkeypatch.setattr(run_prelayout, "REPO", OLD_FRAME)
+    monkeypatch.setattr(run_prelayout, "run_all", run_all)
+    monkeypatch.setattr(sys, "argv", ["sizing_sweep.py", "--deck", "chain_5ns", "--corner", "ff", "--cells", "flq_bufn_1",
+                                      "--work", str(tmp_path)])
+    with pytest.raises(SystemExit, match="lacks MK1, MK2"):
+        sizing_sweep.main()

@@ -27,6 +27,8 @@ C1 h 0 10f
 C2 h_n 0 10f
 B1 Y 0 V={{vpk}}/100*({low} + ({high} - {low})*logic(v(h)))
 B2 Y_N 0 V={{vpk}}/100*({low} + ({high} - {low})*logic(v(h_n)))
+Bheld held 0 V={{vpk}}/100*({held_low} + ({held_high} - {held_low})*logic(v(h)))
+Bheld_n held_n 0 V={{vpk}}/100*({held_low} + ({held_high} - {held_low})*logic(v(h_n)))
 Veval eval 0 {{{level}*vpk/100}}
 Veval_n eval_n 0 {{{level}*vpk/100}}
 .ends
@@ -45,6 +47,8 @@ Bhigh high 0 V={high}
 Blow low 0 V={low}
 B1 Y 0 V={{vpk}}/100*(v(low) + (v(high) - v(low))*v(f))
 B2 Y_N 0 V={{vpk}}/100*(v(low) + (v(high) - v(low))*(1 - v(f)))
+Bheld held 0 V={{vpk}}/100*({held_low} + ({held_high} - {held_low})*v(f))
+Bheld_n held_n 0 V={{vpk}}/100*({held_low} + ({held_high} - {held_low})*(1 - v(f)))
 Beval eval 0 V={{vpk}}/100*({level})
 Beval_n eval_n 0 V={{vpk}}/100*({level})
 Btree tree 0 V={{vpk}}/100*({tree})
@@ -64,19 +68,22 @@ def each(value):
 
 
 def run_gate(tmp_path, truth="xor", function="xor", p_levels=None, p_outputs=None,
-             gate_levels=None, trees=None, gate_high=None, gate_low=None, without=None):
+             gate_levels=None, trees=None, gate_high=None, gate_low=None, held=None, without=None):
     p_levels = {stage: 3 for stage in P_STAGES} | (p_levels or {})
     p_outputs = {stage: (100, 0) for stage in P_STAGES} | (p_outputs or {})
+    held = {stage: (100, 0) for stage in P_STAGES + ("gate",)} | (held or {})
     core = CORE.read_text()
     for stage in P_STAGES:
         core, found = re.subn(rf"^(X{stage} .*) flq_bufp_1$", rf"\1 stub_{stage}", core, flags=re.M)
         assert found == 1, f"the chain has no instance X{stage}"
     (tmp_path / "gate_core.inc").write_text(core)
-    stubs = "".join(P_STUB.format(stage=stage, level=p_levels[stage], high=p_outputs[stage][0], low=p_outputs[stage][1])
+    stubs = "".join(P_STUB.format(stage=stage, level=p_levels[stage], high=p_outputs[stage][0], low=p_outputs[stage][1],
+                                  held_high=held[stage][0], held_low=held[stage][1])
                     for stage in P_STAGES)
     stubs += GATE_STUB.format(function=FUNCTION[function],
                               level=blend(gate_levels or each(95)), tree=blend(trees or each(80)),
-                              high=blend(gate_high or each(100)), low=blend(gate_low or each(0)))
+                              high=blend(gate_high or each(100)), low=blend(gate_low or each(0)),
+                              held_high=held["gate"][0], held_low=held["gate"][1])
     if without:
         stubs = "".join(line + "\n" for line in stubs.splitlines() if not line.startswith(without + " "))
     (tmp_path / "deck.sp").write_text(
@@ -183,7 +190,23 @@ def test_worst_held_level_over_the_stages(tmp_path, first, second):
     assert figures["word_errors"] == 0
 
 
-@pytest.mark.parametrize("line", ["Btree_n", "Beval"])
+def test_held_nodes_stay_at_the_rails_through_every_hold(tmp_path):
+    figures = run_gate(tmp_path)
+    assert figures["held_high_min_pct"] == pytest.approx(100, abs=0.01)
+    assert figures["held_low_max_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(96, 58), (58, 96)])
+def test_worst_held_nodes_over_the_stages(tmp_path, first, second):
+    figures = run_gate(tmp_path, held={"gate": (first, 100 - first), "bufpy": (second, 100 - second)})
+    assert figures["held_high_min_pct"] == pytest.approx(58, abs=0.01)
+    assert figures["held_low_max_pct"] == pytest.approx(42, abs=0.01)
+    assert figures["held_high_min_gate_pct"] == pytest.approx(first, abs=0.01)
+    assert figures["held_low_max_bufpy_pct"] == pytest.approx(100 - second, abs=0.01)
+    assert figures["word_errors"] == 0
+
+
+@pytest.mark.parametrize("line", ["Btree_n", "Beval", "Bheld", "Bheld_n"])
 def test_a_gate_without_a_probed_node_fails(tmp_path, line):
     result = run_gate(tmp_path, without=line)
     _, failed = run_prelayout.judge(result.stdout, result.stderr, result.returncode, run_prelayout.GATE_LIMITS)

@@ -41,11 +41,12 @@ GATE_LIMITS = {
 
 CHAIN_KEYS = ["word_in", "word_out_bufn2", "word_errors", "swing_bufn_pct", "swing_bufp_pct",
               "swing_bufn1_pct", "swing_bufn2_pct", "swing_bufp1_pct", "swing_bufp2_pct",
-              "out_high_min_pct", "out_low_max_pct"]
+              "out_high_min_pct", "out_low_max_pct", "held_high_min_pct", "held_low_max_pct"]
 
 GATE_KEYS = ["word_y", "word_out_gate", "word_errors_gate", "word_errors_bufpy", "word_errors",
              "swing_gate_pct", "swing_bufp_pct", "out_high_min_gate_pct", "out_low_max_gate_pct",
-             "out_high_min_bufpy_pct", "out_low_max_bufpy_pct", "out_high_min_pct", "out_low_max_pct"]
+             "out_high_min_bufpy_pct", "out_low_max_bufpy_pct", "out_high_min_pct", "out_low_max_pct",
+             "held_high_min_gate_pct", "held_low_max_gate_pct", "held_high_min_pct", "held_low_max_pct"]
 
 Deck = collections.namedtuple("Deck", "file limits keys")
 
@@ -58,7 +59,7 @@ DECKS = {
     "and2n_5ns": Deck("and2n_chain_5ns.sp", GATE_LIMITS, GATE_KEYS),
 }
 
-# held outputs are reported against the mismatch row's levels, but do not set the verdict
+# held outputs are reported against the mismatch row's levels and held nodes as they are, and neither sets the verdict
 LEVEL_HIGH_PCT = 90.0
 LEVEL_LOW_PCT = 10.0
 

@@ -15,7 +15,7 @@ FRAME_GROUPS = {
     "MP": ("MP1", "MP2"),
     "MN": ("MN1", "MN2"),
     "MT": ("MT1", "MT2"),
-    "MTB": ("MTB1", "MTB2"),
+    "MK": ("MK1", "MK2"),
     "MPO": ("MPO1", "MPO2"),
     "MNO": ("MNO1", "MNO2"),
 }
@@ -29,7 +29,8 @@ TREE_GROUPS = {
 MINIMUM_UM = MIN_W / 1000
 
 KEYS = ["word_errors_gate", "word_errors_bufpy", "word_errors", "swing_bufn_pct", "swing_gate_pct", "swing_bufp_pct",
-        "out_high_min_gate_pct", "out_low_max_gate_pct", "out_high_min_pct", "out_low_max_pct"]
+        "out_high_min_gate_pct", "out_low_max_gate_pct", "out_high_min_pct", "out_low_max_pct",
+        "held_high_min_gate_pct", "held_low_max_gate_pct", "held_high_min_pct", "held_low_max_pct"]
 
 LINE = re.compile(r"^X(\w+) .*\bw=(\d*\.?\d+)u\b.*\bng=(\d+)\b", re.IGNORECASE)
 
@@ -52,6 +53,11 @@ def groups_of(cell, sizes):
     return groups
 
 
+def lacking(expression, groups, sizes):
+    """Devices of a group expression that the cell's schematic does not hold."""
+    return [device for name in expression.split("+") for device in groups[name] if device not in sizes]
+
+
 def scaled(nominal, scale):
     """(width, fingers) for a scale: min is one finger of the least width; an integer factor multiplies the fingers."""
     width, fingers = nominal
@@ -71,6 +77,9 @@ def cases(cells, wanted_groups, scales):
             unknown = [name for name in names if name not in groups]
             if unknown:
                 sys.exit(f"{cell} has no device group {', '.join(unknown)} (groups: {', '.join(groups)})")
+            missing = lacking(expression, groups, sizes)
+            if missing:
+                sys.exit(f"{cell} lacks {', '.join(missing)} of the device group {expression}")
             devices = [device for name in names for device in groups[name]]
             nominal = {sizes[device] for device in devices}
             if len(nominal) != 1:
@@ -113,12 +122,13 @@ def main():
 
     keys = [key for key in KEYS if any(key in result["figures"] for result in results)]
     print(f"deck {bench.DECKS[args.deck].file}, corner {args.corner}")
-    print("case".ljust(34) + "".join(key.rjust(22) for key in keys) + "  verdict")
+    columns = [max(22, len(key) + 2) for key in keys]
+    print("case".ljust(34) + "".join(key.rjust(column) for key, column in zip(keys, columns)) + "  verdict")
     for (label, _), result in zip(jobs, results):
         result["case"] = label
         row = label.ljust(34)
-        for key in keys:
-            row += bench.shown(result["figures"].get(key)).rjust(22)
+        for key, column in zip(keys, columns):
+            row += bench.shown(result["figures"].get(key)).rjust(column)
         print(row + "  " + result["verdict"])
 
     if args.json:
