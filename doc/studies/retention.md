@@ -126,6 +126,53 @@ The adopted half latch (n300_p130: 0.30/0.30 um pmos keepers in the N-type gates
 | fast_1p32V_m40C | low | 300 us | 1 ms |
 | fast_1p32V_m40C | high | 1 ms | 3 ms |
 
+Every run of the grid:
+
+| corner | PC stopped | stop | kept | VST current, uA a gate | last tenth, uA a gate | held node, % of VST |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | low | 10 us | yes | 0.001693 | 0.0003985 | 100.2 |
+| typ_1p20V_25C | low | 30 us | yes | 0.0007094 | 0.0001906 | 98.3 |
+| typ_1p20V_25C | low | 100 us | yes | 0.0003156 | 0.0001955 | 86.4 |
+| typ_1p20V_25C | low | 300 us | yes | 0.01133 | 0.06374 | 65.6 |
+| typ_1p20V_25C | low | 1 ms | no | 0.9297 | 0.7387 | 39.4 |
+| typ_1p20V_25C | low | 3 ms | no | 0.336 | 0.0002883 | 11.5 |
+| typ_1p20V_25C | low | 10 ms | no | 0.08656 | 0.0002669 | 11.2 |
+| typ_1p20V_25C | high | 10 us | yes | 5.192e-05 | 3.247e-05 | 99.9 |
+| typ_1p20V_25C | high | 30 us | yes | 4.532e-05 | 5.285e-05 | 93.8 |
+| typ_1p20V_25C | high | 100 us | yes | 0.0002553 | 0.0008663 | 81.2 |
+| typ_1p20V_25C | high | 300 us | yes | 0.04279 | 0.2068 | 60.6 |
+| typ_1p20V_25C | high | 1 ms | no | 0.9289 | 0.3558 | 33.2 |
+| typ_1p20V_25C | high | 3 ms | no | 0.3153 | 0.0006618 | 15.5 |
+| typ_1p20V_25C | high | 10 ms | no | 0.09174 | 0.0005729 | 15.0 |
+| slow_1p08V_125C | low | 10 us | yes | 0.001875 | 0.001024 | 88.9 |
+| slow_1p08V_125C | low | 30 us | yes | 0.01995 | 0.1248 | 58.6 |
+| slow_1p08V_125C | low | 100 us | no | 0.168 | 0.0004525 | -0.3 |
+| slow_1p08V_125C | low | 300 us | no | 0.05724 | 0.0003864 | -0.7 |
+| slow_1p08V_125C | low | 1 ms | no | 0.01481 | 0.0003864 | -0.7 |
+| slow_1p08V_125C | low | 3 ms | no | 0.003792 | 0.0003863 | -0.7 |
+| slow_1p08V_125C | low | 10 ms | no | 0.001408 | 0.0003863 | -0.7 |
+| slow_1p08V_125C | high | 10 us | yes | 0.0004607 | 0.0002507 | 92.9 |
+| slow_1p08V_125C | high | 30 us | yes | 0.0005367 | 0.0009434 | 83.9 |
+| slow_1p08V_125C | high | 100 us | yes | 0.005432 | 0.01563 | 70.6 |
+| slow_1p08V_125C | high | 300 us | yes | 0.02703 | 0.04544 | 66.6 |
+| slow_1p08V_125C | high | 1 ms | yes | 0.04181 | 0.04719 | 66.4 |
+| slow_1p08V_125C | high | 3 ms | yes | 0.04632 | 0.04719 | 66.4 |
+| slow_1p08V_125C | high | 10 ms | yes | 0.04748 | 0.04719 | 66.4 |
+| fast_1p32V_m40C | low | 10 us | yes | 0.002993 | 0.0007374 | 100.1 |
+| fast_1p32V_m40C | low | 30 us | yes | 0.001264 | 0.0003642 | 93.0 |
+| fast_1p32V_m40C | low | 100 us | yes | 0.001406 | 0.005289 | 76.8 |
+| fast_1p32V_m40C | low | 300 us | yes | 0.4566 | 1.782 | 58.0 |
+| fast_1p32V_m40C | low | 1 ms | no | 3.511 | 3.652 | 44.3 |
+| fast_1p32V_m40C | low | 3 ms | no | 2.259 | 1.239 | 37.2 |
+| fast_1p32V_m40C | low | 10 ms | no | 1.507 | 1.219 | 37.0 |
+| fast_1p32V_m40C | high | 10 us | yes | 4.723e-05 | 4.983e-05 | 96.6 |
+| fast_1p32V_m40C | high | 30 us | yes | 0.0001198 | 0.000337 | 86.9 |
+| fast_1p32V_m40C | high | 100 us | yes | 0.0106 | 0.04537 | 72.8 |
+| fast_1p32V_m40C | high | 300 us | yes | 0.4312 | 1.3 | 59.4 |
+| fast_1p32V_m40C | high | 1 ms | yes | 2.788 | 4.966 | 48.9 |
+| fast_1p32V_m40C | high | 3 ms | no | 4.803 | 4.51 | 44.2 |
+| fast_1p32V_m40C | high | 10 ms | no | 4.5 | 4.354 | 44.0 |
+
 The keepers hold one held node of each cell at its rail and the other floats, as on the N-type frame above. While the state holds, VST draws 0.0017, 0.0019 and 0.0030 uA a gate over a 10 us stop with PC low (typ, slow, fast). Once the floating nodes reach the holding inverters' thresholds the current rises, to 1.5 uA a gate over a 10 ms stop at fast.
 
 The N-type full latch (n1000_p130_full: nmos keepers to VSS under the 1.0 um pmos keepers of every N-type gate, of the same length, and the P-type gate as adopted), 42 runs in 558 core-seconds:
@@ -139,9 +186,103 @@ The N-type full latch (n1000_p130_full: nmos keepers to VSS under the 1.0 um pmo
 | fast_1p32V_m40C | low | 10 ms | - |
 | fast_1p32V_m40C | high | 10 ms | - |
 
+Every run of the grid:
+
+| corner | PC stopped | stop | kept | VST current, uA a gate | last tenth, uA a gate | held node, % of VST |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | low | 10 us | yes | 0.00186 | 0.0005427 | 99.7 |
+| typ_1p20V_25C | low | 30 us | yes | 0.0008591 | 0.000334 | 99.7 |
+| typ_1p20V_25C | low | 100 us | yes | 0.0004418 | 0.0002515 | 99.7 |
+| typ_1p20V_25C | low | 300 us | yes | 0.0002991 | 0.000227 | 99.7 |
+| typ_1p20V_25C | low | 1 ms | yes | 0.0002439 | 0.0002223 | 99.7 |
+| typ_1p20V_25C | low | 3 ms | yes | 0.0002288 | 0.0002224 | 99.7 |
+| typ_1p20V_25C | low | 10 ms | yes | 0.0002241 | 0.0002224 | 99.7 |
+| typ_1p20V_25C | high | 10 us | yes | 0.000707 | 0.0001739 | 99.9 |
+| typ_1p20V_25C | high | 30 us | yes | 0.000358 | 0.0001947 | 93.8 |
+| typ_1p20V_25C | high | 100 us | yes | 0.0004472 | 0.001033 | 81.3 |
+| typ_1p20V_25C | high | 300 us | yes | 0.04304 | 0.2068 | 60.7 |
+| typ_1p20V_25C | high | 1 ms | yes | 2.757 | 7.645 | 28.9 |
+| typ_1p20V_25C | high | 3 ms | no | 7.858 | 10.49 | 13.5 |
+| typ_1p20V_25C | high | 10 ms | no | 9.764 | 10.49 | 12.3 |
+| slow_1p08V_125C | low | 10 us | yes | 0.002304 | 0.001346 | 99.7 |
+| slow_1p08V_125C | low | 30 us | yes | 0.001653 | 0.001345 | 99.7 |
+| slow_1p08V_125C | low | 100 us | yes | 0.001435 | 0.001347 | 99.7 |
+| slow_1p08V_125C | low | 300 us | yes | 0.001376 | 0.001347 | 99.7 |
+| slow_1p08V_125C | low | 1 ms | yes | 0.001356 | 0.001347 | 99.7 |
+| slow_1p08V_125C | low | 3 ms | yes | 0.00135 | 0.001347 | 99.7 |
+| slow_1p08V_125C | low | 10 ms | yes | 0.001348 | 0.001347 | 99.7 |
+| slow_1p08V_125C | high | 10 us | yes | 0.001223 | 0.0006578 | 92.9 |
+| slow_1p08V_125C | high | 30 us | yes | 0.001062 | 0.001358 | 83.9 |
+| slow_1p08V_125C | high | 100 us | yes | 0.005878 | 0.01588 | 70.6 |
+| slow_1p08V_125C | high | 300 us | yes | 0.02748 | 0.04591 | 66.6 |
+| slow_1p08V_125C | high | 1 ms | yes | 0.04231 | 0.04762 | 66.4 |
+| slow_1p08V_125C | high | 3 ms | yes | 0.04674 | 0.04762 | 66.4 |
+| slow_1p08V_125C | high | 10 ms | yes | 0.04789 | 0.04762 | 66.4 |
+| fast_1p32V_m40C | low | 10 us | yes | 0.003417 | 0.001119 | 99.8 |
+| fast_1p32V_m40C | low | 30 us | yes | 0.001652 | 0.0007427 | 99.8 |
+| fast_1p32V_m40C | low | 100 us | yes | 0.0009304 | 0.0006082 | 99.8 |
+| fast_1p32V_m40C | low | 300 us | yes | 0.0006937 | 0.0005797 | 99.8 |
+| fast_1p32V_m40C | low | 1 ms | yes | 0.0006099 | 0.0005782 | 99.8 |
+| fast_1p32V_m40C | low | 3 ms | yes | 0.0005877 | 0.0005782 | 99.8 |
+| fast_1p32V_m40C | low | 10 ms | yes | 0.0005808 | 0.0005783 | 99.8 |
+| fast_1p32V_m40C | high | 10 us | yes | 0.0008256 | 0.0004255 | 96.6 |
+| fast_1p32V_m40C | high | 30 us | yes | 0.0006296 | 0.0007135 | 86.9 |
+| fast_1p32V_m40C | high | 100 us | yes | 0.011 | 0.04583 | 72.9 |
+| fast_1p32V_m40C | high | 300 us | yes | 0.4341 | 1.314 | 59.4 |
+| fast_1p32V_m40C | high | 1 ms | yes | 3.05 | 5.968 | 46.9 |
+| fast_1p32V_m40C | high | 3 ms | yes | 6.853 | 9.524 | 41.2 |
+| fast_1p32V_m40C | high | 10 ms | yes | 9.226 | 9.944 | 40.5 |
+
 With PC stopped low its N cells hold both held nodes, the worst held node stays at 99.7% of VST or better after 10 ms, and VST draws 0.00022, 0.0013 and 0.00058 uA a gate over the 10 ms stop (typ, slow, fast). It is the only frame measured that keeps a stopped ring for 10 ms at every corner. Its keepers are not written in many samples of the keeper write study at ss and sf, so it was not adopted, and the retention row of the specification stays open.
 
-A grid of the same full latch with 0.30 um keepers (n300_p600_full, with the low keepers in flq_bufn_1 only, the only N cell of the ring) kept the state for 10 ms with PC low at every corner too, and for 100 us, 10 us and 100 us with PC high (432 core-seconds).
+A grid of the same full latch with 0.30 um keepers (n300_p600_full, with the low keepers in flq_bufn_1 only, the only N cell of the ring) kept the state for 10 ms with PC low at every corner too, and for 100 us, 10 us and 100 us with PC high (432 core-seconds). Every run of that grid:
+
+| corner | PC stopped | stop | kept | VST current, uA a gate | last tenth, uA a gate | held node, % of VST |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | low | 10 us | yes | 0.002202 | 0.0005243 | 99.9 |
+| typ_1p20V_25C | low | 30 us | yes | 0.00096 | 0.0003181 | 99.9 |
+| typ_1p20V_25C | low | 100 us | yes | 0.0004606 | 0.0002357 | 99.9 |
+| typ_1p20V_25C | low | 300 us | yes | 0.0002952 | 0.0002112 | 99.9 |
+| typ_1p20V_25C | low | 1 ms | yes | 0.0002318 | 0.0002065 | 99.9 |
+| typ_1p20V_25C | low | 3 ms | yes | 0.0002142 | 0.0002065 | 99.9 |
+| typ_1p20V_25C | low | 10 ms | yes | 0.0002086 | 0.0002065 | 99.9 |
+| typ_1p20V_25C | high | 10 us | yes | 0.0005734 | 0.0003243 | 85.3 |
+| typ_1p20V_25C | high | 30 us | yes | 0.02518 | 0.1428 | 62.5 |
+| typ_1p20V_25C | high | 100 us | yes | 4.009 | 12.92 | 17.4 |
+| typ_1p20V_25C | high | 300 us | no | 12.85 | 17.33 | -0.7 |
+| typ_1p20V_25C | high | 1 ms | no | 16.07 | 17.33 | -0.7 |
+| typ_1p20V_25C | high | 3 ms | no | 16.91 | 17.33 | -0.7 |
+| typ_1p20V_25C | high | 10 ms | no | 17.2 | 17.33 | -0.7 |
+| slow_1p08V_125C | low | 10 us | yes | 0.002629 | 0.001491 | 99.8 |
+| slow_1p08V_125C | low | 30 us | yes | 0.001858 | 0.001489 | 99.8 |
+| slow_1p08V_125C | low | 100 us | yes | 0.001598 | 0.001492 | 99.8 |
+| slow_1p08V_125C | low | 300 us | yes | 0.001526 | 0.001492 | 99.8 |
+| slow_1p08V_125C | low | 1 ms | yes | 0.001502 | 0.001492 | 99.8 |
+| slow_1p08V_125C | low | 3 ms | yes | 0.001495 | 0.001492 | 99.8 |
+| slow_1p08V_125C | low | 10 ms | yes | 0.001493 | 0.001492 | 99.8 |
+| slow_1p08V_125C | high | 10 us | yes | 1.276 | 5.41 | 19.4 |
+| slow_1p08V_125C | high | 30 us | no | 6.174 | 8.76 | -0.4 |
+| slow_1p08V_125C | high | 100 us | no | 7.99 | 8.76 | -0.4 |
+| slow_1p08V_125C | high | 300 us | no | 8.488 | 8.76 | -0.4 |
+| slow_1p08V_125C | high | 1 ms | no | 8.675 | 8.76 | -0.4 |
+| slow_1p08V_125C | high | 3 ms | no | 8.731 | 8.76 | -0.4 |
+| slow_1p08V_125C | high | 10 ms | no | 8.751 | 8.76 | -0.4 |
+| fast_1p32V_m40C | low | 10 us | yes | 0.003523 | 0.001041 | 99.9 |
+| fast_1p32V_m40C | low | 30 us | yes | 0.001632 | 0.0006653 | 99.9 |
+| fast_1p32V_m40C | low | 100 us | yes | 0.0008699 | 0.0005313 | 99.9 |
+| fast_1p32V_m40C | low | 300 us | yes | 0.0006227 | 0.0005028 | 99.9 |
+| fast_1p32V_m40C | low | 1 ms | yes | 0.0005347 | 0.0005014 | 99.9 |
+| fast_1p32V_m40C | low | 3 ms | yes | 0.0005114 | 0.0005013 | 99.9 |
+| fast_1p32V_m40C | low | 10 ms | yes | 0.0005041 | 0.0005014 | 99.9 |
+| fast_1p32V_m40C | high | 10 us | yes | 0.003737 | 0.01673 | 75.9 |
+| fast_1p32V_m40C | high | 30 us | yes | 0.3667 | 1.285 | 59.5 |
+| fast_1p32V_m40C | high | 100 us | yes | 4.164 | 9.393 | 40.1 |
+| fast_1p32V_m40C | high | 300 us | no | 14.55 | 25.96 | 19.6 |
+| fast_1p32V_m40C | high | 1 ms | no | 25.13 | 29.37 | -0.9 |
+| fast_1p32V_m40C | high | 3 ms | no | 28.15 | 29.37 | -0.9 |
+| fast_1p32V_m40C | high | 10 ms | no | 29 | 29.37 | -0.9 |
+
+A first grid of the half latch with 0.60 um nmos keepers in the P-type gate (n300_p600), before grid.py ran stalled points again with gear, finished 35 of its 42 runs: with PC low it kept the state for 300 us at typ and fast and 30 us at slow and lost it from 100 us at slow and 1 ms at fast, and with PC high it kept it for 30 us at typ and fast, lost it from 100 us at typ and fast and from 10 us at slow. The trapezoidal rule stalled at typ with PC low for 1, 3 and 10 ms and with PC high for 3 and 10 ms, at slow with PC low for 300 us and at fast with PC low for 3 ms. That grid was not run again.
 
 ## Not done
 
