@@ -92,15 +92,18 @@ def test_row_without_an_energy_figure_fails():
 
 # RACE AND CHAIN
 
-def race_run(verdict, high, low):
-    return {"verdict": verdict, "figures": {"out_high_min_pct": high, "out_low_max_pct": low}}
+def race_run(verdict, high, low, held_high=99.9, held_low=0.1):
+    return {"verdict": verdict, "figures": {"out_high_min_pct": high, "out_low_max_pct": low,
+                                            "held_high_min_pct": held_high, "held_low_max_pct": held_low}}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_race_takes_the_lowest_high_and_the_highest_low_in_either_order(reverse):
-    runs = [race_run("PASS", 99.8, 0.1), race_run("PASS", 97.6, 0.8), race_run("PASS", 99.0, 0.3)]
+    runs = [race_run("PASS", 99.8, 0.1, 99.5, 0.4), race_run("PASS", 97.6, 0.8, 99.7, 0.2),
+            race_run("PASS", 99.0, 0.3, 98.1, 0.6)]
     summary = sweep.race_summary(runs[::-1] if reverse else runs)
-    assert summary == {"verdict": "PASS", "out_high_min_pct": 97.6, "out_low_max_pct": 0.8}
+    assert summary == {"verdict": "PASS", "out_high_min_pct": 97.6, "out_low_max_pct": 0.8,
+                       "held_high_min_pct": 98.1, "held_low_max_pct": 0.6}
 
 
 def test_race_with_one_failing_deck_fails():
@@ -113,6 +116,9 @@ def test_race_with_a_deck_missing_or_a_figure_missing_fails():
         sweep.race_summary([race_run("PASS", 99.8, 0.1)] * 2)
     with pytest.raises(sweep.SweepError, match="lacks 'out_low_max_pct'"):
         sweep.race_summary([race_run("PASS", 99.8, 0.1)] * 2 + [{"verdict": "PASS", "figures": {"out_high_min_pct": 99.0}}])
+    with pytest.raises(sweep.SweepError, match="lacks 'held_high_min_pct'"):
+        sweep.race_summary([race_run("PASS", 99.8, 0.1)] * 2 + [
+            {"verdict": "PASS", "figures": {"out_high_min_pct": 99.0, "out_low_max_pct": 0.1}}])
 
 
 @pytest.mark.parametrize("listing, yields", [

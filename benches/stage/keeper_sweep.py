@@ -194,8 +194,12 @@ def measure(point, corners, benches):
 
 
 def race(point):
-    """The pre-layout race decks at ff with 5 ns edges and PC_N 0.3 ns late, on the point's schematic views."""
+    """The pre-layout race decks at ff with 5 ns edges and PC_N 0.3 ns late, on the point's schematic views, with the
+    decks and runner of the project as it is."""
     tree = tree_of(point)
+    for path in (REPO / "benches" / "prelayout").iterdir():
+        if path.suffix in (".sp", ".inc", ".py"):
+            shutil.copy2(path, tree / "benches" / "prelayout" / path.name)
     out = WORK / point / "race.json"
     result = subprocess.run([sys.executable, "benches/prelayout/run_prelayout.py", "--decks", RACE_DECKS, "--corners-5ns",
                              "ff", "--json", str(out), "--jobs", "3"], cwd=tree, capture_output=True, text=True)
@@ -208,7 +212,11 @@ def race(point):
 
 
 def race_summary(runs):
-    """One verdict over the race decks, with the lowest held high and the highest held low output."""
+    """One verdict over the race decks, with the lowest high and the highest low output and held node.
+
+    The keepers restore a disturbed held node before the output is read, so the held nodes show a race that stops
+    short of flipping a bit, which the outputs do not.
+    """
     if len(runs) != len(RACE_DECKS.split(",")):
         raise SweepError(f"{len(runs)} race runs for {len(RACE_DECKS.split(','))} decks")
     try:
@@ -216,6 +224,8 @@ def race_summary(runs):
             "verdict": "PASS" if all(run["verdict"] == "PASS" for run in runs) else "FAIL",
             "out_high_min_pct": min(run["figures"]["out_high_min_pct"] for run in runs),
             "out_low_max_pct": max(run["figures"]["out_low_max_pct"] for run in runs),
+            "held_high_min_pct": min(run["figures"]["held_high_min_pct"] for run in runs),
+            "held_low_max_pct": max(run["figures"]["held_low_max_pct"] for run in runs),
         }
     except KeyError as error:
         raise SweepError(f"a race run lacks {error}") from None
@@ -329,7 +339,9 @@ def table(points):
         drawn_text = ", ".join(f"{name} {verdict}" for name, verdict in sorted(results.get("drawn", {}).items())) or "not run"
         race_result = results.get("race")
         race_text = "not run" if race_result is None else (
-            f"{race_result['verdict']}, {race_result['out_high_min_pct']:.1f}, {race_result['out_low_max_pct']:.1f}")
+            f"{race_result['verdict']}, {race_result['out_high_min_pct']:.1f}, {race_result['out_low_max_pct']:.1f}"
+            + (f"; held {race_result['held_high_min_pct']:.1f}, {race_result['held_low_max_pct']:.1f}"
+               if "held_high_min_pct" in race_result else ""))
         for corner in CORNERS:
             site_text = ", ".join(str(sites.get(cell, "?")) for cell in CELLS)
             lines.append(f"| {point} | {corner} | " + " | ".join(row(point, results, corner)) +

@@ -385,11 +385,11 @@ We adopted 0.30/0.30 um pmos keepers in the N-type gates and 0.30/0.13 um nmos k
 | counter mix at slow | 11.25, 12.37 / 10.38, 11.63 | 8.49, 9.32 / 7.97, 8.96 |
 | counter mix at fast | 33.67, 62.60 / 32.94, 65.16 | 16.66, 21.52 / 17.03, 22.59 |
 | hold_bufn, hold_bufp at typ, slow, fast | 63.2, 64.0, 58.6 / 63.3, 65.2, 58.5 | 99.63, 99.43, 99.72 / 99.90, 99.82, 99.92 |
-| race at ff, 5 ns edges, PC_N 0.3 ns late | every word right, outputs at 97.6% and 0.8% | every word right, outputs at 99.8% and 0.09% |
+| race at ff, 5 ns edges, PC_N 0.3 ns late | every word right, outputs at 97.6% and 0.8%, held nodes at 60.2% and 39.3% | every word right, outputs at 99.8% and 0.09%, held nodes at 99.8% and 0.3% |
 | chain at ff under 50 mismatch samples | 37 of 50 | 50 of 50 |
 | keeper write, 50 samples at ff, ss, sf and fs | no keeper | every keeper written in every sample |
 
-The race is the pre-layout decks chain_5ns, xor2n_5ns and and2n_5ns of benches/prelayout at ff (`keeper_sweep.py race`), on the schematics of each point. The chain runs benches/mismatch/chain_ff.sp of signoff/studies/chain_ff.toml on the extracted cells, flq_bufp_1, flq_bufn_1, flq_bufp_1 and flq_bufn_1 with 5 ns edges and PC_N 0.3 ns late, in 50 samples at fast_1p32V_m40C (`keeper_sweep.py chain`). With the frame as landed it failed seeds 1, 6, 9, 19, 25, 29, 30, 31, 33, 38, 43, 48 and 49, every one with every word right but an output short of its 90% or 10% level (worst 69.92% of VST, seed 31, the second flq_bufn_1). An earlier probe outside the project passed 42 of 50 with a chain of that kind. With 2 fF on every output, as the pre-layout chains have, our bench also passes 42 of 50 (failing seeds 9, 19, 29, 31, 33, 38, 48 and 49), so we take the probe to have loaded its outputs. The half latch passes all 50 samples with and without that load (`keeper_sweep.py chain n300_p130 --load 2f`).
+The race is the pre-layout decks chain_5ns, xor2n_5ns and and2n_5ns of benches/prelayout at ff (`keeper_sweep.py race`), on the schematics of each point. The held nodes are the worst over every hold window of every stage, which the decks print beside the outputs, because a keeper restores a disturbed held node before the output is read. The chain runs benches/mismatch/chain_ff.sp of signoff/studies/chain_ff.toml on the extracted cells, flq_bufp_1, flq_bufn_1, flq_bufp_1 and flq_bufn_1 with 5 ns edges and PC_N 0.3 ns late, in 50 samples at fast_1p32V_m40C (`keeper_sweep.py chain`). With the frame as landed it failed seeds 1, 6, 9, 19, 25, 29, 30, 31, 33, 38, 43, 48 and 49, every one with every word right but an output short of its 90% or 10% level (worst 69.92% of VST, seed 31, the second flq_bufn_1). An earlier probe outside the project passed 42 of 50 with a chain of that kind. With 2 fF on every output, as the pre-layout chains have, our bench also passes 42 of 50 (failing seeds 9, 19, 29, 31, 33, 38, 48 and 49), so we take the probe to have loaded its outputs. The half latch passes all 50 samples with and without that load (`keeper_sweep.py chain n300_p130 --load 2f`).
 
 #### Keeper write under mismatch
 
