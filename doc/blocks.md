@@ -97,11 +97,11 @@ With the frame before the half latch and 71 sites, the same block with the strip
 
 | step | wall (s), 8 threads | CPU (s), 8 threads | wall (s), 2 threads | CPU (s), 2 threads |
 |---|---|---|---|---|
-| 1_floorplan | 1.8 | 0.4 | 0.4 | 0.4 |
-| 2_pdn | 0.2 | 0.2 | 0.2 | 0.2 |
+| 1_floorplan | 0.6 | 0.5 | 0.5 | 0.5 |
+| 2_pdn | 0.3 | 0.3 | 0.3 | 0.3 |
 | 3_place | 0.3 | 0.3 | 0.3 | 0.3 |
-| 4_route | 23.5 | 111.6 | 59.9 | 109.2 |
-| 5_output | 0.2 | 0.2 | 0.3 | 0.2 |
-| gds | 0.6 | 0.4 | 0.6 | 0.6 |
+| 4_route | 22.6 | 110.0 | 51.1 | 93.4 |
+| 5_output | 0.3 | 0.3 | 0.3 | 0.3 |
+| gds | 0.5 | 0.5 | 0.7 | 0.7 |
 
-CPU is user and system time together, from build/blocks/flq_first/times.txt. The 2-thread column comes from a run on a machine shared with other jobs, and the 8-thread column from `make flq_first THREADS=8` at commit f5a8969 on the same machine, idle. Both wrote the same DEF, as did the CI runs of that commit on 8 and on 2 cores.
+CPU is user and system time together, from build/blocks/flq_first/times.txt. The 8-thread column comes from `make flq_first THREADS=8` in a clean clone of commit fc23399 on an idle 8-core machine, and the 2-thread column from the CI run of the same commit held to two cores with taskset. Both wrote the same DEF (md5 7b5a4d72...), as did the CI run on 8 cores and the run with 4 threads that the results above come from.
