@@ -30,7 +30,8 @@ SIZES_P = dict(SIZES, **{
 })
 
 
-# N-type gates keep both held nodes, so that a counter keeps its state with PC stopped low
+# The retention candidate: N-type gates keep both held nodes, which keeps a stopped counter's state for 10 ms, but
+# the nmos keepers of the two-input gates were not written in most mismatch samples at ss and sf, so it stays off
 LOW_KEEPERS = False
 
 

@@ -162,3 +162,13 @@ def test_drawn_with_a_verdict_missing_fails(work, monkeypatch):
     monkeypatch.setattr(sweep, "run_signoff", signoff_printing("PASS  lef          15 of 15 items passed, 0 s\n"))
     with pytest.raises(sweep.SweepError, match=r"printed verdicts for \['lef'\] only"):
         sweep.drawn("n300_p130")
+
+
+def test_chain_saves_the_yield_under_its_load(work, monkeypatch):
+    monkeypatch.setattr(sweep, "run_signoff", signoff_printing(""))
+    listing = "bench chain_ff, fast_1p32V_m40C_cwire_2f: yield 42 of 50 (0.840)\n"
+    monkeypatch.setattr(sweep.subprocess, "run",
+                        lambda arguments, **options: sweep.subprocess.CompletedProcess(arguments, 0, listing, ""))
+    (work / "n300_p130" / "tree").mkdir(parents=True)
+    assert sweep.chain("n300_p130", "2f")["passed"] == 42
+    assert sweep.load("n300_p130")["chain"]["2f"]["samples"] == 50

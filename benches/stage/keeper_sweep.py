@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -28,7 +27,8 @@ MAX_JOBS = 8
 TOGGLE_SHARE = 0.25   # one stage in four toggles in an 8-bit counter that counts every cycle
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^n(?P<n>\d+)_p(?P<p>\d+)(?P<full>_full)?$")
-LANDED = "landed"      # the frame of the commit checked out, with its PC_N transmission gates
+LANDED = "landed"
+LANDED_COMMIT = "14979ee"   # the last commit of the frame with PC_N transmission gates
 ENERGY = ("energy_fj", "idle_energy_fj", "energy_50mhz_fj", "idle_energy_50mhz_fj")
 
 
@@ -38,7 +38,7 @@ class SweepError(Exception):
 
 # POINTS
 # A point names the keeper lengths in nm of the N-type (pmos) and P-type (nmos) keepers, n300_p600 for example.
-# The point "landed" is the committed tree as it is, for the frame before the half latch. A point that ends in
+# The point "landed" is the tree of LANDED_COMMIT as committed, the frame before the half latch. A point that ends in
 # _full draws every N-type gate with nmos keepers to VSS under its pmos keepers, of the same length, the retention
 # candidate with keepers on both held nodes.
 
@@ -63,7 +63,7 @@ def build(point):
     tree.mkdir(parents=True)
     sizes = lengths(point)
     if sizes is None:
-        archive = subprocess.run(["git", "archive", "HEAD"], cwd=REPO, capture_output=True, check=True).stdout
+        archive = subprocess.run(["git", "archive", LANDED_COMMIT], cwd=REPO, capture_output=True, check=True).stdout
         subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
         script = "import sys\nfrom flqgen import build\nsys.exit(build.main(['--out', 'build']))\n"
     else:
@@ -231,26 +231,26 @@ def race_summary(runs):
         raise SweepError(f"a race run lacks {error}") from None
 
 
-def chain(point, load):
-    """The P-N buffer chain at ff with 5 ns edges under 50 mismatch samples, with load on every output (0 or 2f)."""
+def chain(point, cwire):
+    """The P-N buffer chain at ff with 5 ns edges under 50 mismatch samples, with cwire on every output (0 or 2f)."""
     tree = tree_of(point)
     for name in CHAIN_FILES:
         (tree / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(REPO / name, tree / name)
-    out = f"build/signoff/chain_ff.cwire_{load}"
+    out = f"build/signoff/chain_ff.cwire_{cwire}"
     arguments = ["sim", "signoff/studies/chain_ff.toml", "chain_ff", "--corner", "fast_1p32V_m40C",
-                 "--samples", str(CHAIN_SAMPLES), "-j", "3", "--out", out] + (["--at", f"cwire={load}"] if load != "0" else [])
-    run_signoff(tree, arguments, WORK / point / f"chain_{load}.txt")
+                 "--samples", str(CHAIN_SAMPLES), "-j", "3", "--out", out] + (["--at", f"cwire={cwire}"] if cwire != "0" else [])
+    run_signoff(tree, arguments, WORK / point / f"chain_{cwire}.txt")
     listed = subprocess.run([sys.executable, "benches/mismatch/failing_samples.py", out, "--samples", str(CHAIN_SAMPLES)],
                             cwd=tree, capture_output=True, text=True)
-    (WORK / point / f"chain_{load}_samples.txt").write_text(listed.stdout + listed.stderr)
+    (WORK / point / f"chain_{cwire}_samples.txt").write_text(listed.stdout + listed.stderr)
     if listed.returncode:
-        raise SweepError(f"{point}: the chain samples could not be read, see {WORK / point / f'chain_{load}_samples.txt'}")
+        raise SweepError(f"{point}: the chain samples could not be read, see {WORK / point / f'chain_{cwire}_samples.txt'}")
     passed, samples = chain_yield(listed.stdout)
-    chains = load_point_key(point, "chain")
-    chains[load] = {"passed": passed, "samples": samples, "listing": listed.stdout}
+    chains = load(point).get("chain", {})
+    chains[cwire] = {"passed": passed, "samples": samples, "listing": listed.stdout}
     save(point, "chain", chains)
-    return chains[load]
+    return chains[cwire]
 
 
 def retention(point):
@@ -298,10 +298,6 @@ def chain_yield(listing):
     if samples != CHAIN_SAMPLES or passed > samples:
         raise SweepError(f"a yield of {passed} of {samples}, where {CHAIN_SAMPLES} samples were run")
     return passed, samples
-
-
-def load_point_key(point, key):
-    return load(point).get(key, {})
 
 
 # TABLE

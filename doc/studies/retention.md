@@ -30,7 +30,7 @@ The deck runs at reltol 1e-4. With the default 1e-3 the trapezoidal rule stalled
 
 ## Running
 
-`make study-retention` runs benches/retention/grid.py on the project tree, which calls `signoff sim signoff/studies/retention.toml ring` once a corner with two ngspice processes, reads every run's log and prints the table below. Neither `make` nor CI runs it. The study configuration has its own corners and includes no locked limits, so the deck and the configuration can be copied into a checkout of another frame and run there with `python3 benches/retention/grid.py TREE`, after `python3 -m flqgen --out build` in that tree. signoff extracts the layouts of build/gds and matches them against the committed schematics of cdl/, so the frame's committed views must be those its generator writes. A run whose log lacks a figure, holds one that is no number, was not loaded, did not finish, stepped longer than the limit while PC ran or missed the stop's end fails the script, as does a missing or repeated point of the grid and any failed signoff sim.
+`make study-retention` runs benches/retention/grid.py on the project tree, which calls `signoff sim signoff/studies/retention.toml ring` once a corner with STUDY_CORES ngspice processes (3 unless set), reads every run's log and prints the table below. Neither `make` nor CI runs it. The study configuration has its own corners and includes no locked limits, so the deck and the configuration can be copied into a checkout of another frame and run there with `python3 benches/retention/grid.py TREE`, after `python3 -m flqgen --out build` in that tree. signoff extracts the layouts of build/gds and matches them against the committed schematics of cdl/, so the frame's committed views must be those its generator writes. A run whose log lacks a figure, holds one that is no number, was not loaded, did not finish, stepped longer than the limit while PC ran or missed the stop's end fails the script, as does a missing or repeated point of the grid and any failed signoff sim.
 
 ## Results on the frame as drawn
 
