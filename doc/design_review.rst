@@ -214,3 +214,21 @@ The stage energy study, a routed block outside the project, a mismatch probe of 
      - The holding-stage choice measures retention from 10 us to 10 ms at every corner, with a keeper on both held nodes of the N-type gate as a candidate, and prefers the frame that keeps its state for 10 ms.
      - benches/retention/ring.sp and signoff/studies/retention.toml measure a stopped ring from 10 us to 10 ms at every corner, with PC low and high. The adopted half latch keeps its state for 300 us at typ and fast and 30 us at slow with PC low. An N-type full latch with 1.0 um keepers on both held nodes kept it for 10 ms at every corner, but its two-input gates failed the keeper write, so it was not adopted.
      - A holding stage that keeps the count for 10 ms and meets the adoption rule (``flqgen:study:retention``), and the rows of the counter's PC gate in phase 8 (``flqgen:block:flq_counter8``).
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 28 20 20
+
+   * - #
+     - Failing case
+     - Fix in the design
+     - Covered now by
+     - Waits in
+   * - F1
+     - The Verilog model of flq_tap_1 had no ports, so flq_first did not elaborate with the shipped models.
+     - The Verilog writer gives the tap the inputs PC and PC_N.
+     - tests/test_verilog_ports.py
+     - Nothing.

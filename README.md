@@ -41,7 +41,7 @@ flq_first places every first-release cell several times among sg13g2_stdcell cel
 | schematic | cdl/CELL.cdl | CDL with M devices, the schematic that LVS reads |
 | netlist | spice/CELL.spice | the same circuit with X devices, for ngspice, which reads the kit's sg13_lv_nmos and sg13_lv_pmos as subcircuits |
 | abstract | lef/CELL.lef | size, pins and obstructions for placement and routing |
-| model | verilog/CELL.v | a latch model on PC |
+| model | verilog/CELL.v | a latch model on PC, and for flq_tap_1 its two clock inputs and no logic |
 
 Both netlists give the ports in the kit's order: outputs, data inputs, PC, PC_N, VST, VDD, VSS (for flq_bufn_1: Y Y_N A A_N PC PC_N VST VDD VSS). Every committed view is generated, says so in its first line, and is compared with the rebuilt one by `signoff run`.
 
