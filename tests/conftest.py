@@ -1,3 +1,4 @@
+import os
 import pathlib
 import sys
 
@@ -9,6 +10,16 @@ sys.path.insert(0, str(ROOT))
 
 from flqgen import library, qapg  # noqa: E402
 from flqgen.tech import DBU, LAYERS  # noqa: E402
+
+
+def environment_path(name, *parts):
+    if name not in os.environ:
+        pytest.fail(f"{name} is not set, so the files under it can't be found")
+    return pathlib.Path(os.environ[name], *parts)
+
+
+def kit_cells():
+    return environment_path("PDK_ROOT", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 
 
 def built(name):

@@ -1,6 +1,5 @@
 import math
 import os
-import pathlib
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, built
+from conftest import ROOT, built, environment_path, kit_cells
 
 sys.path.insert(0, str(ROOT / "blocks" / "flow"))
 
@@ -19,16 +18,6 @@ import place_report  # noqa: E402
 
 BLOCK = ROOT / "blocks" / "flq_first"
 INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(", re.MULTILINE)
-
-
-def environment_path(name, *parts):
-    if name not in os.environ:
-        pytest.fail(f"{name} is not set, so the flow's inputs can't be found")
-    return pathlib.Path(os.environ[name], *parts)
-
-
-def kit_cells():
-    return environment_path("PDK_ROOT", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 
 
 def instances(text):

@@ -1,4 +1,3 @@
-import os
 import pathlib
 import re
 import shutil
@@ -6,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, kit_cells
 from flqgen import library
 
 BLOCK = ROOT / "blocks" / "flq_first" / "flq_first.v"
@@ -95,10 +94,7 @@ def instance_pins(text):
 # ELABORATION
 
 def kit_models():
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set, so the kit's Verilog models can't be found")
-    folder = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
-    files = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+    files = [kit_cells() / "verilog" / "sg13g2_stdcell.v", kit_cells() / "verilog" / "sg13g2_udp.v"]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         pytest.fail(f"the kit's Verilog models are missing: {', '.join(missing)}")
